@@ -1,0 +1,51 @@
+PYTHON ?= python3
+PYTHON312 ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python) $(shell command -v python3.12))
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KPEX := build/kpex/bin/kpex
+CELLS := pa_stage
+
+export PDK_ROOT KLAYOUT_PATH
+
+.PHONY: all install netlist gds pex signoff test clean
+
+all: signoff
+
+install: build/.installed $(KPEX)
+
+build/.installed: pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e .
+	mkdir -p build && touch $@
+
+$(KPEX): pex/requirements.txt
+	test -n "$(PYTHON312)" || { echo "make: no Python 3.12 interpreter for KLayout-PEX"; exit 1; }
+	$(PYTHON312) -m venv build/kpex
+	build/kpex/bin/pip install --quiet --disable-pip-version-check -r pex/requirements.txt
+	touch $@
+
+# the netlist is sized into build/ and held equal to the committed one by signoff's rebuilt check
+netlist: build/cells/pa_stage.spice
+
+build/cells/pa_stage.spice: design/pa_stage.toml bucsize/*.py bucsize/templates/*.j2 models/spiral.spice build/.installed
+	$(PYTHON) -m bucsize classe --target design/pa_stage.toml --out build/cells
+
+# layout and extraction are built from the committed schematic, so a patched schematic reaches both
+gds: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: cells/%.spice layout/%.toml layout/*.py
+	mkdir -p build/gds
+	klayout -zz -r layout/generate.py -rd cell=$* -rd netlist=cells/$*.spice -rd floorplan=layout/$*.toml -rd out=$@
+
+pex: $(CELLS:%=build/pex/%.spice)
+
+build/pex/%.spice: build/gds/%.gds cells/%.spice cells/%.probes pex/*.py $(KPEX)
+	$(PYTHON) pex/extract.py --gds $< --cell $* --schematic cells/$*.spice --probes cells/$*.probes --kpex $(KPEX) --out $@
+
+signoff: install netlist gds pex
+	signoff run signoff/uwb_driver.toml
+
+test: build/.installed
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

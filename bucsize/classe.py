@@ -1,0 +1,338 @@
+import math
+from pathlib import Path
+from dataclasses import dataclass
+
+from . import ngspice
+
+# reference paper, section 2, equations 11 to 14
+LP_COEFFICIENT = 0.73
+CSHUNT_COEFFICIENT = 0.69
+LS_COEFFICIENT = 1.03
+
+# kit numbers at the typical corner (cornerCAP.lib, cornerRES.lib, resistors_mod.lib)
+CMIM_AREA = 1.5e-3  # F/m2
+CMIM_PERIMETER = 40e-12  # F/m
+RPPD_SHEET = 260.0
+RPPD_HEAD = 35e-6  # ohm m, at each end
+RPPD_WIDTH_GAIN = 0.006e-6
+GRID = 0.01e-6
+
+
+class TargetError(ValueError):
+    pass
+
+
+def positive(name, value):
+    if value is None:
+        raise TargetError(f"{name} is missing")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise TargetError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(number) or number <= 0:
+        raise TargetError(f"{name} must be a finite number above zero, not {value!r}")
+    return number
+
+
+@dataclass(frozen=True)
+class LoadNetwork:
+    rl: float
+    f0: float
+    lp: float
+    cshunt: float
+    ls: float
+    cs: float
+
+    @property
+    def w0(self):
+        return 2 * math.pi * self.f0
+
+
+def load_network(rl, f0):
+    """Lp, Co + Cp, Ls and Cs of the parallel-circuit class-E load."""
+    rl = positive("rl", rl)
+    f0 = positive("f0", f0)
+    w0 = 2 * math.pi * f0
+    ls = LS_COEFFICIENT * rl / w0
+    return LoadNetwork(rl=rl, f0=f0, lp=LP_COEFFICIENT * rl / w0, cshunt=CSHUNT_COEFFICIENT / (w0 * rl),
+                       ls=ls, cs=1 / (w0 ** 2 * ls))
+
+
+def snap(length):
+    return round(length / GRID) * GRID
+
+
+def cmim_side(capacitance):
+    """Side of a square cap_cmim: area and perimeter terms of the kit model."""
+    capacitance = positive("capacitance", capacitance)
+    side = (-4 * CMIM_PERIMETER + math.sqrt(16 * CMIM_PERIMETER ** 2 + 4 * CMIM_AREA * capacitance)) / (2 * CMIM_AREA)
+    return snap(side)
+
+
+def cmim_capacitance(width, length):
+    return CMIM_AREA * width * length + CMIM_PERIMETER * 2 * (width + length)
+
+
+def rppd_length(resistance, width):
+    """Body length of an unbent rppd for a resistance, heads included."""
+    resistance = positive("resistance", resistance)
+    width = positive("width", width)
+    body = resistance - 2 * RPPD_HEAD / width
+    if body <= 0:
+        raise TargetError(f"{resistance:g} ohm is below the two heads of a {width * 1e6:g} um rppd")
+    return snap(body * (width + RPPD_WIDTH_GAIN) / RPPD_SHEET)
+
+
+def stack_deck(switch, vg3, vdd, probe, corner=None):
+    corner = corner or {"process": "tt", "res": "typ", "cap": "typ", "temp": 27}
+    return f"""stack
+{ngspice.corner_lines(corner["process"], corner["res"], corner["cap"])}
+.temp {corner["temp"]}
+Vdd vdd 0 {vdd}
+Vcasc g4 0 {vdd}
+Vg3 g3 0 {vg3}
+Lfeed vdd d4 1
+XM3 d3 g3 0 0 sg13_lv_nmos w={switch['width']} l={switch['length']} ng={switch['fingers']}
+XM4 d4 g4 d3 0 sg13_lv_nmos w={switch['width']} l={switch['length']} ng={switch['fingers']}
+Iprobe 0 d4 dc 0 ac 1
+.control
+{probe}
+.endc
+.end
+"""
+
+
+def switch_bias(switch, vdd, corner=None):
+    """Gate voltage of M3 for the stage current, with M4's gate at vcasc and d4 fed from vdd."""
+    low, high = 0.3, 1.0
+    current = positive("switch.current", switch["current"])
+    probe = "op\nlet idd = -i(vdd)\nprint idd"
+    for _ in range(24):
+        middle = (low + high) / 2
+        drawn = ngspice.run(stack_deck(switch, middle, vdd, probe, corner))["idd"]
+        if drawn < current:
+            low = middle
+        else:
+            high = middle
+    return round((low + high) / 2, 4)
+
+
+def output_capacitance(switch, vg3, vdd, f0):
+    """Co of M4 at its bias: the admittance at d4 with both gates held, read at f0."""
+    probe = f"""ac lin 1 {f0} {f0}
+let y = 1/v(d4)
+let co = imag(y)/(2*pi*{f0})
+print co"""
+    return ngspice.run(stack_deck(switch, vg3, vdd, probe))["co"]
+
+
+def pick_cg4(results, vds_target, gate_limit):
+    """The largest Cg4 whose peak drain-source and gate voltages on M3 and M4 stay within their bounds.
+
+    results: [(cg4, peak_vds, peak_gate, gain_db)], in any order.
+    """
+    if not results:
+        raise TargetError("no Cg4 choice was simulated")
+    for entry in results:
+        for name, value in zip(("cg4", "peak vds", "peak gate voltage", "gain"), entry):
+            if not math.isfinite(value):
+                raise TargetError(f"{name} of the Cg4 sweep is not a number: {value!r}")
+    allowed = [entry for entry in results if entry[1] <= vds_target and entry[2] <= gate_limit]
+    if not allowed:
+        least = min(results, key=lambda entry: max(entry[1] - vds_target, entry[2] - gate_limit))
+        raise TargetError(f"no Cg4 keeps the peak drain-source voltage at {vds_target:g} V and the gate at "
+                          f"{gate_limit:g} V or under; the nearest is {least[0] * 1e12:g} pF with "
+                          f"{least[1]:.3f} V and {least[2]:.3f} V")
+    return max(allowed, key=lambda entry: entry[0])
+
+
+LIMITS = ngspice.ROOT / "signoff/uwb_driver.limits.toml"
+SPIRAL_MODEL = ngspice.ROOT / "models/spiral.spice"
+
+
+def corners(path=LIMITS):
+    """The specification's corners by name, as the sign-off tool reads them."""
+    import tomllib
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TargetError(f"cannot read the corners in {path}: {error}") from None
+    found = {}
+    for corner in table.get("corner", []):
+        try:
+            found[corner["name"]] = {key: corner[key] for key in ("process", "vdd", "temp", "res", "cap")} | {
+                "params": dict(corner.get("params", {}))}
+        except KeyError as error:
+            raise TargetError(f"corner {corner.get('name', '?')} in {path} lacks {error}") from None
+    for name in ("tt", "ss", "ff"):
+        if name not in found:
+            raise TargetError(f"{path} has no corner {name}")
+    return found
+
+
+def stage_header(corner):
+    params = " ".join(f"{key}={value}" for key, value in corner["params"].items())
+    lines = [ngspice.corner_lines(corner["process"], corner["res"], corner["cap"]), f".temp {corner['temp']}"]
+    if params:
+        lines.append(f".param {params}")
+    lines.append(f".include {SPIRAL_MODEL}")
+    return "\n".join(lines)
+
+
+def stress_deck(subcircuit, corner, vbias, drive, f0, rl):
+    period = 1 / f0
+    return f"""pa_stage stress at full drive
+{stage_header(corner)}
+{subcircuit}
+Vdd vdd 0 {corner['vdd']}
+Vg3 g3 0 dc {vbias} sin({vbias} {drive} {f0})
+Rload rf_out 0 {rl}
+Xdut g3 vdd rf_out vdd 0 pa_stage
+.control
+tran {period / 100} {60 * period} {40 * period}
+let vds3 = vecmax(v(xdut.d3))
+let vds4 = vecmax(v(xdut.d4) - v(xdut.d3))
+let gate3 = vecmax(abs(v(g3) - v(xdut.d3)))
+let source3 = vecmax(abs(v(g3)))
+let gate4 = vecmax(abs(v(xdut.d4) - v(xdut.g4)))
+let source4 = vecmax(abs(v(xdut.g4) - v(xdut.d3)))
+print vds3 vds4 gate3 source3 gate4 source4
+.endc
+.end
+"""
+
+
+def gain_deck(subcircuit, corner, vbias, f0, rl):
+    return f"""pa_stage gain at the carrier
+{stage_header(corner)}
+{subcircuit}
+Vdd vdd 0 {corner['vdd']}
+Vg3 g3 0 dc {vbias} ac 1
+Rload rf_out 0 {rl}
+Xdut g3 vdd rf_out vdd 0 pa_stage
+.control
+ac lin 1 {f0} {f0}
+let gain = db(v(rf_out))
+print gain
+.endc
+.end
+"""
+
+
+@dataclass
+class Stage:
+    target: str
+    network: LoadNetwork
+    switch: dict
+    vbias: float
+    co: float
+    values: dict
+    sweep: list
+    cg4: float
+
+    def netlist(self):
+        return render_stage(self.target, self.values)
+
+    def table(self):
+        values, network = self.values, self.network
+        rows = [
+            ("Lp", f"{network.lp * 1e9:.3f} nH", spiral_text(values["lp"])),
+            ("Co + Cp", f"{network.cshunt * 1e15:.1f} fF", f"Co {self.co * 1e15:.1f} fF at the bias point"),
+            ("Cp", f"{(network.cshunt - self.co) * 1e15:.1f} fF", cmim_text(values["cp"])),
+            ("Ls", f"{network.ls * 1e9:.3f} nH", spiral_text(values["ls"])),
+            ("Cs", f"{network.cs * 1e15:.1f} fF", cmim_text(values["cs"])),
+            ("Cg4", f"{self.cg4 * 1e15:.0f} fF", cmim_text(values["cg4"])),
+            ("Rg4", f"{values['rg4']['resistance'] / 1e3:.2f} kohm",
+             f"rppd w {values['rg4']['width'] * 1e6:.2f} um, l {values['rg4']['length'] * 1e6:.2f} um"),
+            ("M3, M4", f"{self.switch['current'] * 1e3:.2f} mA",
+             f"sg13_lv_nmos w {self.switch['width'] * 1e6:g} um, l {self.switch['length'] * 1e6:g} um, "
+             f"ng {self.switch['fingers']}, vg3 {self.vbias:.3f} V at tt"),
+        ]
+        width = max(len(row[0]) for row in rows)
+        lines = [f"pa_stage for RL = {network.rl:g} ohm at f0 = {network.f0 / 1e9:g} GHz"]
+        lines += [f"{name:<{width}}  {value:>11}  {detail}" for name, value, detail in rows]
+        lines.append("Cg4 sweep (peak vds and gate voltage of M3 or M4 at ff, gain from g3 to rf_out at ss):")
+        lines += [f"  {cg4 * 1e15:6.0f} fF  {vds:.3f} V  {gate:.3f} V  {gain:6.2f} dB"
+                  for cg4, vds, gate, gain in sorted(self.sweep)]
+        return "\n".join(lines) + "\n"
+
+
+def spiral_text(geometry):
+    from . import spiral
+    return (f"inductor2 w {geometry.w:g} um, s {geometry.s:g} um, d {geometry.d:g} um, {geometry.turns} turns, "
+            f"Wheeler {spiral.wheeler(geometry) * 1e9:.3f} nH")
+
+
+def cmim_text(capacitor):
+    side = capacitor["side"]
+    return f"cap_cmim {side * 1e6:.2f} um square, {cmim_capacitance(side, side) * 1e15:.1f} fF"
+
+
+def render_stage(target, values):
+    from .netlist import render
+    return render("pa_stage.spice.j2", target=target, **values)
+
+
+def size_stage(target_path, rl=None, f0=None):
+    """Sizes pa_stage from a target file and returns the Stage with its netlist values."""
+    import tomllib
+    from . import spiral
+    path = Path(target_path)
+    try:
+        target = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise TargetError(f"cannot read {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise TargetError(f"{path} is not valid TOML: {error}") from None
+    for section in ("switch", "cascode", "spiral"):
+        if not isinstance(target.get(section), dict):
+            raise TargetError(f"{path} lacks the table [{section}]")
+    switch, cascode, winding = target["switch"], target["cascode"], target["spiral"]
+    for key in ("width", "length", "current"):
+        positive(f"switch.{key}", switch.get(key))
+    fingers = switch.get("fingers")
+    if not isinstance(fingers, int) or fingers < 1:
+        raise TargetError(f"switch.fingers must be a whole number above zero, not {fingers!r}")
+    vdd = positive("vdd", target.get("vdd"))
+    network = load_network(target.get("rl") if rl is None else rl, target.get("f0") if f0 is None else f0)
+    choices = cascode.get("cg4_choices")
+    if not isinstance(choices, list) or not choices:
+        raise TargetError("cascode.cg4_choices must be a list of capacitances")
+    choices = [positive("cascode.cg4_choices", choice) for choice in choices]
+    drive = positive("cascode.drive", cascode.get("drive"))
+    vds_target = positive("cascode.vds_target", cascode.get("vds_target"))
+    gate_limit = positive("cascode.gate_limit", cascode.get("gate_limit"))
+    rg4 = positive("cascode.rg4", cascode.get("rg4"))
+    rg4_width = positive("cascode.rg4_width", cascode.get("rg4_width"))
+    spiral_width = positive("spiral.width", winding.get("width"))
+    spiral_space = positive("spiral.space", winding.get("space"))
+
+    table = corners()
+    vbias = switch_bias(switch, vdd, table["tt"])
+    co = output_capacitance(switch, vbias, vdd, network.f0)
+    cp = network.cshunt - co
+    if cp <= 0:
+        raise TargetError(f"Co of M4 ({co * 1e15:.1f} fF) already exceeds Co + Cp ({network.cshunt * 1e15:.1f} fF)")
+    values = {
+        "switch": switch,
+        "rg4": {"resistance": rg4, "width": rg4_width, "length": rppd_length(rg4, rg4_width)},
+        "lp": spiral.synthesize(network.lp, width=spiral_width, space=spiral_space),
+        "ls": spiral.synthesize(network.ls, width=spiral_width, space=spiral_space),
+        "cp": {"side": cmim_side(cp)},
+        "cs": {"side": cmim_side(network.cs)},
+    }
+
+    ss_bias = switch_bias(switch, table["ss"]["vdd"], table["ss"])
+    ff_bias = switch_bias(switch, table["ff"]["vdd"], table["ff"])
+    sweep = []
+    for choice in choices:
+        trial = values | {"cg4": {"side": cmim_side(choice)}}
+        subcircuit = render_stage(path.as_posix(), trial)
+        stress = ngspice.run(stress_deck(subcircuit, table["ff"], ff_bias, drive, network.f0, network.rl))
+        gain = ngspice.run(gain_deck(subcircuit, table["ss"], ss_bias, network.f0, network.rl))
+        sweep.append((choice, max(stress["vds3"], stress["vds4"]),
+                      max(stress[name] for name in ("gate3", "source3", "gate4", "source4")), gain["gain"]))
+    cg4 = pick_cg4(sweep, vds_target, gate_limit)[0]
+    values["cg4"] = {"side": cmim_side(cg4)}
+    return Stage(target=path.as_posix(), network=network, switch=switch, vbias=vbias, co=co, values=values,
+                 sweep=sweep, cg4=cg4)

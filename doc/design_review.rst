@@ -1,0 +1,88 @@
+Design review table
+==================
+
+The findings of the plan's design review are kept here with the test or run that covers each of them. A row whose test belongs to a part that is not built yet names that part, and its open item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The interstage fed the gate of M3 straight from d2, which sits at vdd through L4, so the main stage drew 23 to 33 mA enabled and the gate pull-down sank milliamperes disabled.
+     - high
+     - The series capacitor Cc3 blocks the DC path, and Rg3 on its gate side sets the bias.
+     - Part 2 (sizing tool and whole driver): an .op test of the generated netlist (g3 within 5 % of its bias, no DC path from vdd to a gate) and the supply rows at every corner.
+   * - R2
+     - Only Rb1 had a switch, so the cascode divider drew 0.5 mA across the supply at ff while disabled.
+     - high
+     - Rb1 and Rb2 hang from the node behind the en_bias switch, and en_casc only releases the cascode gates.
+     - Part 2: idd_off at every corner. Part 4 (wake bench): the cascode-gate settling time.
+   * - R3
+     - Charging the RF gates through Rg1 and Rg3 took 21 to 36 ns at ss, and swapping en_bias and en_rf changed nothing, so the reorder fault could not fail t_wake.
+     - high
+     - A keep-alive replica of at most 1 uA holds g1 and g3 at bias while disabled, the stages are cut at the gates of M2 and M4, and en_rf joins the reference to Rg1 and Rg3 through a series switch.
+     - Part 4: the wake bench over corners and mismatch, a schematic wake run of both orders, the sequence_reordered fault, and a listed miss if the reorder margin is under 4 ns.
+   * - R4
+     - At ff, -40 C, 1.26 V and -5 dBm, M2 saw 2.28 V and the gates of M2 and M3 peaked at 1.77 V and 1.62 V, which a single pull-down switch sees as its drain-source voltage.
+     - high
+     - The peak-voltage rows cover every lv MOS, switches included, a switch on an RF node is a stack of two lv devices with the upper gate at vdd, and the interstage holds d2 to 0.5 V at ff.
+     - Part 2: the stress table of bucsize. Part 5 (drive bench): vds_drive at every corner and a schematic drive run before layout. Part 4: vds_wake.
+   * - R5
+     - With a full bypass on the gate of M4 the peak on M4 reached 1.86 to 1.97 V at ff, and the 0.3 pF that keeps it under 1.35 V costs 2.5 dB at ss.
+     - medium
+     - ``bucsize.classe`` sizes Cg4 from a sweep of stress at ff against gain at ss, and the gain budget carries the loss.
+     - The Cg4 sweep that ``python3 -m bucsize classe`` prints, the unit tests of the choice in ``tests/test_classe.py``, and in part 2 a comparison with a schematic run at one point and s21_4g at ss.
+   * - R6
+     - Lp and Co + Cp resonate at 1.41 w0, so with the first stagger plan S21 at 3.1 GHz fell 9.7 dB below S21 at 4.0 GHz.
+     - medium
+     - The stagger module works on the computed response of each stage, the class-E peak included, and puts the low-band peak in the first stage and the interstage.
+     - Part 2: the sympy derivation test of the stagger, and s21_band on the schematic. Part 3 (whole driver laid out): s21_band after extraction.
+   * - R7
+     - The benches probe inner nets by schematic name, and KLayout names unlabelled nets $N, so every run that probed a drain or source voided.
+     - medium
+     - Every schematic net is labelled on its trunk in the top cell, and ``pex/extract.py`` fails when a net of the probe list is missing from its output.
+     - ``tests/test_extract.py`` (a layout with the d3 label removed must fail) and the label test of ``tests/test_layout.py``, on pa_stage.
+   * - R8
+     - The fault patches edited the schematic, but a build that remade the netlist from the target overwrote them, so every fault copy was clean.
+     - medium
+     - The fault builds remake only layout and extraction from the committed schematic, and check that the planted change is present in the extraction.
+     - Part 3: the faults check of ``signoff run``. The build already makes layout and extraction from ``cells/`` and never from the target.
+
+Second review of the plan
+-------------------------
+
+The cases below were raised by reading the plan. Each was run as far as the built cells allow, and the rows say what holds now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Row
+     - Case
+     - State
+     - Covered by
+   * - S1
+     - With ``cox = 0`` and the spiral metal capacitance put to ground, the extraction drops every spiral's substrate loss from each signed-off figure.
+     - See the spiral model notes for the form used.
+     - ``tests/test_extract.py`` and ``tests/test_spiral.py``.
+   * - S2
+     - The gate of M3 reaches 1.5 to 1.8 V at ff with -5 dBm input, beyond the 1.65 V gate rating of the lv NMOS (SG13G2 Process Specification, section 2.1), and no row limits gate voltage.
+     - The Cg4 sweep of the main stage holds the peak gate-source and gate-drain voltage of M3 and M4 to 1.65 V. The whole-driver stress table and the wake and drive benches are not built yet.
+     - The Cg4 sweep; part 2 (stress table) and parts 4 and 5 (benches), listed in ``signoff/pending``.
+   * - S3
+     - The -5 dBm stress runs only at 4.0 GHz, but the L6-C6 step-up falls at 3.1 GHz, so d2 and M2 are stressed more at the low band edge.
+     - Not built yet. The stress module and the wake and drive benches must run the -5 dBm cases at 3.1, 4.0 and 4.8 GHz and size the interstage for the worst of them.
+     - Parts 2, 4 and 5, listed in ``signoff/pending``.
+   * - S4
+     - The block has no supply decoupling and the benches feed vdd from an ideal source, which hides feedback from d4 through vdd and L4 into the first stage.
+     - Not built yet. The whole driver must carry on-chip decoupling at the feeds of L4 and Lp, and its benches a stated series inductance in supply and ground.
+     - Parts 2 and 3, listed in ``signoff/pending``.
+   * - S5
+     - The 20 ns wake needs g1 and g3 precharged by the keep-alive, which holds only if vdd was on for over 1 us before EN.
+     - Not built yet. The wake bench must also start from vdd at zero, and the datasheet must state the shortest time from vdd to EN, or the block gets a fast precharge.
+     - Part 4, listed in ``signoff/pending``.
