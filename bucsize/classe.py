@@ -172,10 +172,10 @@ def corners(path=LIMITS):
 
 def stage_header(corner):
     params = " ".join(f"{key}={value}" for key, value in corner["params"].items())
-    lines = [ngspice.corner_lines(corner["process"], corner["res"], corner["cap"]), f".temp {corner['temp']}"]
+    lines = [ngspice.corner_lines(corner["process"], corner["res"], corner["cap"]), f".temp {corner['temp']}",
+             f".include {SPIRAL_MODEL}"]
     if params:
         lines.append(f".param {params}")
-    lines.append(f".include {SPIRAL_MODEL}")
     return "\n".join(lines)
 
 
@@ -226,6 +226,7 @@ class Stage:
     switch: dict
     vbias: float
     co: float
+    spirals: float
     values: dict
     sweep: list
     cg4: float
@@ -237,10 +238,11 @@ class Stage:
         values, network = self.values, self.network
         rows = [
             ("Lp", f"{network.lp * 1e9:.3f} nH", spiral_text(values["lp"])),
-            ("Co + Cp", f"{network.cshunt * 1e15:.1f} fF", f"Co {self.co * 1e15:.1f} fF at the bias point"),
-            ("Cp", f"{(network.cshunt - self.co) * 1e15:.1f} fF", cmim_text(values["cp"])),
+            ("Co + Cp", f"{network.cshunt * 1e15:.1f} fF",
+             f"Co {self.co * 1e15:.1f} fF of M4 at the bias point, {self.spirals * 1e15:.1f} fF of the spirals at d4"),
+            ("Cp", f"{(network.cshunt - self.co - self.spirals) * 1e15:.1f} fF", cmim_text(values["cp"])),
             ("Ls", f"{network.ls * 1e9:.3f} nH", spiral_text(values["ls"])),
-            ("Cs", f"{network.cs * 1e15:.1f} fF", cmim_text(values["cs"])),
+            ("Cs", f"{network.cs * 1e15:.1f} fF", cmim_text(values["cs"]) + ", for the reactance of the drawn Ls"),
             ("Cg4", f"{self.cg4 * 1e15:.0f} fF", cmim_text(values["cg4"])),
             ("Rg4", f"{values['rg4']['resistance'] / 1e3:.2f} kohm",
              f"rppd w {values['rg4']['width'] * 1e6:.2f} um, l {values['rg4']['length'] * 1e6:.2f} um"),
@@ -260,7 +262,7 @@ class Stage:
 def spiral_text(geometry):
     from . import spiral
     return (f"inductor2 w {geometry.w:g} um, s {geometry.s:g} um, d {geometry.d:g} um, {geometry.turns} turns, "
-            f"Wheeler {spiral.wheeler(geometry) * 1e9:.3f} nH")
+            f"Wheeler {spiral.wheeler_inductance(geometry) * 1e9:.3f} nH")
 
 
 def cmim_text(capacitor):
@@ -310,16 +312,20 @@ def size_stage(target_path, rl=None, f0=None):
     table = corners()
     vbias = switch_bias(switch, vdd, table["tt"])
     co = output_capacitance(switch, vbias, vdd, network.f0)
-    cp = network.cshunt - co
+    lp = spiral.synthesize(network.lp, spiral_width, spiral_space).geometry
+    ls = spiral.synthesize(network.ls, spiral_width, spiral_space).geometry
+    spirals = spiral_shunt(lp, ls, network.f0)
+    cp = network.cshunt - co - spirals
     if cp <= 0:
-        raise TargetError(f"Co of M4 ({co * 1e15:.1f} fF) already exceeds Co + Cp ({network.cshunt * 1e15:.1f} fF)")
+        raise TargetError(f"Co of M4 ({co * 1e15:.1f} fF) and the spirals at d4 ({spirals * 1e15:.1f} fF) already "
+                          f"exceed Co + Cp ({network.cshunt * 1e15:.1f} fF)")
     values = {
         "switch": switch,
         "rg4": {"resistance": rg4, "width": rg4_width, "length": rppd_length(rg4, rg4_width)},
-        "lp": spiral.synthesize(network.lp, width=spiral_width, space=spiral_space),
-        "ls": spiral.synthesize(network.ls, width=spiral_width, space=spiral_space),
+        "lp": lp,
+        "ls": ls,
         "cp": {"side": cmim_side(cp)},
-        "cs": {"side": cmim_side(network.cs)},
+        "cs": {"side": cmim_side(series_capacitance(ls, network.f0))},
     }
 
     ss_bias = switch_bias(switch, table["ss"]["vdd"], table["ss"])
@@ -334,5 +340,22 @@ def size_stage(target_path, rl=None, f0=None):
                       max(stress[name] for name in ("gate3", "source3", "gate4", "source4")), gain["gain"]))
     cg4 = pick_cg4(sweep, vds_target, gate_limit)[0]
     values["cg4"] = {"side": cmim_side(cg4)}
-    return Stage(target=path.as_posix(), network=network, switch=switch, vbias=vbias, co=co, values=values,
-                 sweep=sweep, cg4=cg4)
+    return Stage(target=path.as_posix(), network=network, switch=switch, vbias=vbias, co=co, spirals=spirals,
+                 values=values, sweep=sweep, cg4=cg4)
+
+
+def series_capacitance(ls, f0):
+    """Cs that resonates at f0 with the drawn Ls, whose winding capacitance raises its reactance over Wheeler's."""
+    from . import spiral
+    model = spiral.pi_model(ls)
+    omega = 2 * math.pi * f0
+    through = 1 / (1 / model.series_impedance(f0) + 1j * omega * model.cp)
+    return 1 / (omega * through.imag)
+
+
+def spiral_shunt(lp, ls, f0):
+    """Capacitance that the spirals put on d4 at f0: Lp's shunt branch and winding capacitance, Ls's shunt branch."""
+    from . import spiral
+    omega = 2 * math.pi * f0
+    feed, series = spiral.pi_model(lp), spiral.pi_model(ls)
+    return (feed.shunt_admittance(f0).imag + series.shunt_admittance(f0).imag) / omega + feed.cp
