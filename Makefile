@@ -38,7 +38,7 @@ build/gds/%.gds: cells/%.spice layout/%.toml layout/*.py
 
 pex: $(CELLS:%=build/pex/%.spice)
 
-build/pex/%.spice: build/gds/%.gds cells/%.spice cells/%.probes pex/*.py $(KPEX)
+build/pex/%.spice: build/gds/%.gds cells/%.spice cells/%.probes pex/*.py bucsize/spiral.py models/spiral.spice $(KPEX)
 	$(PYTHON) pex/extract.py --gds $< --cell $* --schematic cells/$*.spice --probes cells/$*.probes --kpex $(KPEX) --out $@
 
 signoff: install netlist gds pex

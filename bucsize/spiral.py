@@ -242,10 +242,14 @@ class OxideCapacitance:
 
 
 def oxide_capacitance(geometry):
-    """Metal-to-substrate capacitance (F) of the spiral's TopMetal2 and TopMetal1, by Magic's area and edge rules."""
+    """Metal-to-substrate capacitance (F) of the spiral's TopMetal2 and TopMetal1, by the area and edge rules.
+
+    Neighbouring turns shield the edges that face each other, so only the outer edge of the outer turn and the
+    inner edge of the inner turn carry the TopMetal2 fringe: 2/n of the winding's edge length.
+    """
     w = geometry.w * 1e-6
     tm2, tm1 = geometry.tm2_length * 1e-6, geometry.tm1_length * 1e-6
-    total = (C_AREA_TM2 * w + 2 * C_EDGE_TM2) * tm2 + (C_AREA_TM1 * w + 2 * C_EDGE_TM1) * tm1
+    total = (C_AREA_TM2 * w + 2 * C_EDGE_TM2 / geometry.turns) * tm2 + (C_AREA_TM1 * w + 2 * C_EDGE_TM1) * tm1
     return OxideCapacitance(total, total / 2)
 
 
@@ -752,7 +756,7 @@ MODEL_TEMPLATE = """\
 .param lmain={lwheeler - lskin/2}
 
 * shunt branches, per port
-.param coxport={(({{ c_area_tm2 }}*w + 2*{{ c_edge_tm2 }})*tm2len + ({{ c_area_tm1 }}*w + 2*{{ c_edge_tm1 }})*tm1len)/2}
+.param coxport={(({{ c_area_tm2 }}*w + 2*{{ c_edge_tm2 }}/turns)*tm2len + ({{ c_area_tm1 }}*w + 2*{{ c_edge_tm1 }})*tm1len)/2}
 .param radius={sqrt({{ octagon_area }}/{{ pi }})*outer}
 .param csub={2*radius*{{ eps_si }}*{{ eps0 }}}
 .param rsub={ {{ rho_substrate }}/(2*radius)}

@@ -15,16 +15,21 @@ class Kind:
     pcell: str
     terminals: tuple
     substrate: tuple
+    ringed: bool
     required: tuple
     optional: dict
 
+    def routed(self):
+        """Terminals that get a stub. A substrate terminal gets one only through the tap ring of its device."""
+        return tuple(name for name in self.terminals if name not in self.substrate or self.ringed)
 
-# terminals in node order, substrate terminals last
+
+# terminals in node order; substrate terminals reach their net through the substrate and its taps
 KINDS = {
-    "sg13_lv_nmos": Kind("nmos", ("d", "g", "s", "b"), ("b",), ("w", "l"), {"ng": "1", "m": "1"}),
-    "rppd": Kind("rppd", ("plus", "minus", "bulk"), ("bulk",), ("w", "l"), {"b": "0", "m": "1"}),
-    "cap_cmim": Kind("cmim", ("plus", "minus"), (), ("w", "l"), {"m": "1"}),
-    "inductor": Kind("inductor2", ("plus", "minus", "bulk"), ("bulk",), ("w", "s", "d", "nr_r"), {"m": "1"}),
+    "sg13_lv_nmos": Kind("nmos", ("d", "g", "s", "b"), ("b",), True, ("w", "l"), {"ng": "1", "m": "1"}),
+    "rppd": Kind("rppd", ("plus", "minus", "bulk"), ("bulk",), False, ("w", "l"), {"b": "0", "m": "1"}),
+    "cap_cmim": Kind("cmim", ("plus", "minus"), (), False, ("w", "l"), {"m": "1"}),
+    "inductor": Kind("inductor2", ("plus", "minus", "bulk"), ("bulk",), False, ("w", "s", "d", "nr_r"), {"m": "1"}),
 }
 INTEGERS = {"ng", "b", "nr_r", "m"}
 
@@ -67,11 +72,6 @@ class Subckt:
         for device in self.devices.values():
             names += [net for net in device.nets.values() if net not in names]
         return names
-
-    def terminals(self, net):
-        """(device, terminal) pairs on net, substrate terminals included."""
-        return [(device.name, terminal) for device in self.devices.values()
-                for terminal, name in device.nets.items() if name == net]
 
 
 def number(text):
@@ -121,8 +121,11 @@ def device_line(line_number, line):
         key, _, text = token.partition("=")
         key = key.lower()
         if not text or key not in set(kind.required) | set(kind.optional):
-            raise NetlistError(f"line {line_number}: {name} has the parameter {token!r}, which the generator does not take")
-        number(text)
+            raise NetlistError(f"line {line_number}: {name} has the parameter {token!r}, "
+                               "which the generator does not take")
+        value = number(text)
+        if key in INTEGERS and value != int(value):
+            raise NetlistError(f"line {line_number}: {name} has {key} = {text}, which must be a whole number")
         params[key] = text
     missing = [key for key in kind.required if key not in params]
     if missing:

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import dataclasses
 import json
 import os
 import re
@@ -27,6 +28,7 @@ SPIRAL = "inductor"
 TOLERANCE = 0.01
 TERMINALS = {"ptap1": 2, "ntap1": 2, "cap_cmim": 2, "cap_rfcmim": 3, "rppd": 3, "rsil": 3, "rhigh": 3, SPIRAL: 3}
 QUIET = ("--schematic supplies", "KLayout executable", "Schematic device names retained")
+INNER_LABELS = "- the netlist has ports without pin in the schematic"
 
 
 class ExtractionError(Exception):
@@ -78,7 +80,7 @@ def run_kpex(kpex, gds, schematic, cell, work, timeout):
                "--gds", str(gds), "--schematic", str(schematic), "--cell", cell,
                "--out-dir", str(work), "--out-result", str(result), "--threads", "1"]
     log = work / "kpex.out"
-    env = dict(os.environ, OMP_NUM_THREADS="1")
+    env = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
     try:
         with log.open("w") as stream:
             done = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, env=env, timeout=timeout)
@@ -289,9 +291,8 @@ def convert(layout, wanted):
     ties = [element for element in layout.elements if element.model.lower() in TIES]
     schematic_nets = [*wanted.ports, *(node for device in wanted.elements if device.model for node in device.nodes)]
     nets = Nets(layout, schematic_nets, ties)
-    devices = [element for element in layout.elements if element.model and element.model.lower() not in TIES]
-    for device in devices:
-        device.nodes = [nets(node) for node in device.nodes]
+    devices = [dataclasses.replace(element, nodes=[nets(node) for node in element.nodes])
+               for element in layout.elements if element.model and element.model.lower() not in TIES]
 
     groups, fingers = [], {}
     for device in devices:
@@ -309,31 +310,28 @@ def convert(layout, wanted):
 
     lines, extra, spirals, unmatched = [], [], [], 0
     for index, group in enumerate(groups):
-        reference = pairs.get(index)
+        first, reference = group[0], pairs.get(index)
         if reference is None:
             unmatched += 1
-            names = [f"Xlayout{unmatched}"] if len(group) == 1 or not MOS.fullmatch(group[0].model) else []
-            if not names:
-                names = [f"Xlayout{unmatched}_{finger}" for finger in range(len(group))]
-        first = group[0]
+            name = f"Xlayout{unmatched}"
+        else:
+            name = reference.name
+        nodes = list(first.nodes)
         if MOS.fullmatch(first.model):
-            if reference is not None:
-                nodes = list(first.nodes)
-                if nodes[0].lower() != reference.nodes[0].lower():
-                    nodes[0], nodes[2] = nodes[2], nodes[0]
-                lines.append(merged_mos(group, reference.name, nodes, reference))
-            else:
-                lines += [merged_mos([finger], name, finger.nodes, None) for finger, name in zip(group, names)]
+            if reference is None:
+                lines += [merged_mos([finger], f"{name}_{number}", finger.nodes, None) for number, finger in enumerate(group)]
+                continue
+            if nodes[0].lower() != reference.nodes[0].lower():
+                nodes[0], nodes[2] = nodes[2], nodes[0]
+            lines.append(merged_mos(group, name, nodes, reference))
         elif first.model.lower() == SPIRAL:
-            nodes = list(first.nodes)
             if reference is not None and nodes[0].lower() != reference.nodes[0].lower():
                 nodes[0], nodes[1] = nodes[1], nodes[0]
-            name = reference.name if reference is not None else names[0]
             line, geometry = spiral_line(first, name, nodes, reference)
             lines.append(line)
             spirals.append((line, geometry))
         else:
-            lines.append(spice.Element(reference.name if reference is not None else names[0], first.nodes, first.model, dict(first.values)))
+            lines.append(spice.Element(name, nodes, first.model, dict(first.values)))
 
     oxide = 0.0
     for line, geometry in spirals:
@@ -343,21 +341,21 @@ def convert(layout, wanted):
         extra.append(spice.Element(f"Cox_{stem}_m", [line.nodes[1], f"{inner}.sb"], "", {"value": capacitance.per_port}))
         oxide += capacitance.total
 
-    wiring, count = 0.0, 0
+    # with the taps as wires, a net's capacitance to sub! and to vss lie in parallel
+    parallel = defaultdict(float)
     for element in layout.elements:
-        if element.model:
-            continue
-        a, b = nets(element.nodes[0]), nets(element.nodes[1])
-        if a == b or element.values["value"] == 0:
-            continue
-        count += 1
-        extra.append(spice.Element(f"{element.letter}w{count}", [a, b], "", dict(element.values)))
-        if element.letter == "C":
-            wiring += element.values["value"]
+        if element.letter == "C" and not element.model:
+            a, b = (nets(node) for node in element.nodes)
+            if a != b:
+                parallel[tuple(sorted((a, b)))] += element.values["value"]
+    wiring = sum(parallel.values())
+    extra += [spice.Element(f"Cw{count}", list(pair), "", {"value": farads})
+              for count, (pair, farads) in enumerate(sorted(parallel.items()), 1) if farads]
+    resistors = [element for element in layout.elements if element.letter == "R" and not element.model]
+    for count, element in enumerate(resistors, 1):
+        extra.append(spice.Element(f"Rw{count}", [nets(node) for node in element.nodes], "", dict(element.values)))
 
-    named = len(pairs)
-    return lines + extra, nets, {"devices": sum(len(group) for group in groups), "named": named, "groups": len(groups),
-                                 "wiring": wiring, "oxide": oxide}
+    return lines + extra, {"devices": len(devices), "named": len(pairs), "instances": len(lines), "wiring": wiring, "oxide": oxide}
 
 
 def write(path, cell, ports, elements, header):
@@ -400,7 +398,7 @@ def extract(args):
                 raise ExtractionError(f"cannot read the kpex netlist {shown(netlist)}: line {element.line}: "
                                       f"{element.name} is no kit device of {len(element.nodes)} terminals ({element.model})")
 
-    elements, nets, counts = convert(layout, wanted)
+    elements, counts = convert(layout, wanted)
     present = {node.lower() for element in elements for node in element.nodes}
     missing = [port for port in wanted.ports if port.lower() not in present]
     if missing:
@@ -414,8 +412,11 @@ def extract(args):
               "* each spiral has its model's oxide capacitors off (cox=0) and bucsize.spiral's oxide capacitance to its substrate nodes"]
     write(out, cell, wanted.ports, elements, header)
     for warning in warnings:
-        if not warning.startswith(QUIET):
-            print(f"kpex: {warning}", file=sys.stderr)
+        problems = [line.strip() for line in str(warning).splitlines()[1:]]
+        # labelled inner nets are ports to kpex, and only the schematic's ports are written
+        if warning.startswith(QUIET) or problems and all(line.startswith(INNER_LABELS) for line in problems):
+            continue
+        print(f"kpex: {warning}", file=sys.stderr)
     return counts, out
 
 
@@ -434,11 +435,11 @@ def main(argv=None):
     started = time.monotonic()
     try:
         counts, out = extract(args)
-    except ExtractionError as error:
+    except (ExtractionError, spice.NetlistError) as error:
         out.unlink(missing_ok=True)
         print(f"pex/extract.py: {args.cell}: {error}", file=sys.stderr)
         return 1
-    print(f"{shown(out)}: {counts['devices']} layout devices as {counts['groups']} instances, {counts['named']} named as in the schematic; "
+    print(f"{shown(out)}: {counts['devices']} layout devices as {counts['instances']} instances, {counts['named']} named as in the schematic; "
           f"{counts['wiring'] * 1e15:.4g} fF of wiring from kpex and {counts['oxide'] * 1e15:.4g} fF of spiral oxide; "
           f"{time.monotonic() - started:.1f} s")
     return 0

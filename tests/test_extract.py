@@ -1,6 +1,4 @@
-import json
 import os
-import shutil
 import struct
 import subprocess
 import sys
@@ -24,7 +22,6 @@ KLAYOUT_PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 
 # kit Magic rule for TopMetal2 over substrate (defaultareacap allm7 metal7), in F/m2
-TM2_AREA_CAPACITANCE = 3.233e-6
 
 
 def run_extract(*arguments, timeout=1800):
@@ -260,6 +257,16 @@ def test_written_in_schematic_terms(tmp_path):
     assert "sub!" not in {node for element in written.elements for node in element.nodes}
 
 
+def test_devices_beyond_the_schematic_keep_layout_names(tmp_path):
+    extra = "X$97 d4 vss cap_cmim w=5e-06 l=5e-06 m=1\nX$98 d4 g3 \\$I9 sub! sg13_lv_nmos w=1e-06 l=1.3e-07\n"
+    done, out = fake_run(tmp_path, kpex_like().replace(f".ENDS {CELL}", f"{extra}.ENDS {CELL}"))
+    assert done.returncode == 0, done.stderr
+    by_name = {element.name: element for element in spice.subcircuit(out.read_text(), CELL, strict=True).elements}
+    assert {device.name for device in schematic().elements} <= set(by_name)
+    assert by_name["Xlayout1"].model == "cap_cmim"
+    assert by_name["Xlayout2_0"].nodes == ["d4", "g3", "unlabelled1", "vss"]
+
+
 def test_spirals_written_as_in_the_schematic(tmp_path):
     done, out = fake_run(tmp_path, kpex_like())
     assert done.returncode == 0, done.stderr
@@ -341,7 +348,8 @@ def test_spiral_oxide_equals_the_model_with_cox_one(tmp_path):
         assert figures["mismatch"] < 1e-6
 
 
-def drawn_tm2_area(tmp_path, device):
+def drawn_metal(tmp_path, device):
+    """Area (um2) and outline (um) of the spiral's merged TopMetal2 and TopMetal1 as the PCell draws them."""
     script = tmp_path / "measure.py"
     values = {key: device.values[key] for key in ("w", "s", "d")}
     script.write_text(f"""import pya
@@ -349,24 +357,32 @@ layout = pya.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
 spiral = layout.create_cell("inductor2", "SG13_dev", {{"w": {values['w']!r}, "s": {values['s']!r}, "d": {values['d']!r}, "nr_r": {int(spice.number(device.values['nr_r']))}}})
-area = pya.Region(spiral.begin_shapes_rec(layout.layer(134, 0))).merged().area() * layout.dbu ** 2
-print(f"tm2_um2 = {{area}}")
+for name, layer in (("tm2", 134), ("tm1", 126)):
+    metal = pya.Region(spiral.begin_shapes_rec(layout.layer(layer, 0))).merged()
+    print(f"{{name}}_um2 = {{metal.area() * layout.dbu ** 2}}")
+    print(f"{{name}}_um = {{metal.perimeter() * layout.dbu}}")
 """)
     done = subprocess.run(["klayout", "-zz", "-r", str(script)], capture_output=True, text=True, timeout=300,
                           env=dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH)))
     assert done.returncode == 0, done.stderr
-    return float(done.stdout.split("tm2_um2 = ")[1].split()[0])
+    return {name: float(done.stdout.split(f"{name} = ")[1].split()[0]) for name in ("tm2_um2", "tm2_um", "tm1_um2", "tm1_um")}
 
 
-def test_spiral_oxide_equals_drawn_area_times_area_capacitance(tmp_path):
+def test_spiral_oxide_equals_drawn_metal_times_the_area_and_edge_rules(tmp_path):
+    # the turns shield the edges that face each other, so the TopMetal2 fringe counts on 1/n of its outline;
+    # the drawn pieces also carry via landings and square ends that the model's centre lines leave out, about
+    # 6 % on XLp, so the two agree to 8 %, which still catches a factor of 2 in either
     done, out = fake_run(tmp_path, kpex_like())
     assert done.returncode == 0, done.stderr
     device = spirals()[0]
     inner = device.name.lower()
     added = sum(element.values["value"] for element in spice.subcircuit(out.read_text(), CELL, strict=True).elements
                 if element.letter == "C" and element.nodes[1].startswith(f"{inner}."))
-    by_hand = drawn_tm2_area(tmp_path, device) * 1e-12 * TM2_AREA_CAPACITANCE
-    assert added == pytest.approx(by_hand, rel=0.02, abs=0)
+    turns = int(spice.number(device.values["nr_r"]))
+    drawn = drawn_metal(tmp_path, device)
+    by_hand = (drawn["tm2_um2"] * 3.233e-18 + drawn["tm2_um"] / turns * 31.175e-18
+               + drawn["tm1_um2"] * 5.649e-18 + drawn["tm1_um"] * 37.383e-18)
+    assert added == pytest.approx(by_hand, rel=0.08, abs=0)
 
 
 # the built layout through kpex

@@ -1,0 +1,199 @@
+import os
+import sys
+
+import pya
+
+# the -rd values, read before the imports below take their names
+ARGUMENTS = {name: globals().get(name) for name in ("cell", "netlist", "floorplan", "out")}
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from layout import devices, floorplan, netlist, route, tech  # noqa: E402
+
+ORIENT_CODES = {"r0": pya.Trans.R0, "r90": pya.Trans.R90, "r180": pya.Trans.R180, "r270": pya.Trans.R270,
+                "m0": pya.Trans.M0, "m45": pya.Trans.M45, "m90": pya.Trans.M90, "m135": pya.Trans.M135}
+
+
+METAL_LAYERS = {metal.layer for metal in tech.METALS}
+
+
+class LayoutError(ValueError):
+    pass
+
+
+class Placed:
+    """A drawn device moved into the top cell."""
+
+    def __init__(self, drawn, placement):
+        self.drawn = drawn
+        self.orient = floorplan.ORIENTS[placement.orient]
+        turned = route.transform_box(self.orient, (0.0, 0.0), drawn.extent)
+        fraction = floorplan.ANCHORS[placement.anchor]
+        self.shift = (tech.snap(placement.at[0] - turned[0] - fraction[0] * (turned[2] - turned[0])),
+                      tech.snap(placement.at[1] - turned[1] - fraction[1] * (turned[3] - turned[1])))
+        self.trans = pya.DCplxTrans(pya.DTrans(ORIENT_CODES[placement.orient], pya.DVector(*self.shift)))
+        self.extent = self.box(drawn.extent)
+        self.pins = {terminal: [route.Pin(pin.device, pin.terminal, pin.layer, self.box(pin.box),
+                                          route.transform_direction(self.orient, pin.exit), pin.depth, pin.clear)
+                                for pin in pins] for terminal, pins in drawn.pins.items()}
+
+    def box(self, box):
+        return route.transform_box(self.orient, self.shift, box)
+
+
+class Canvas:
+    """The top cell, with the net of every shape that the generator draws."""
+
+    def __init__(self, layout, top):
+        self.layout, self.top = layout, top
+        self.tagged = {}
+        self.routing = []
+
+    def index(self, layer):
+        return self.layout.layer(layer[0], layer[1])
+
+    def box(self, layer, box, net=None, routing=False):
+        shape = pya.DBox(*box)
+        self.top.shapes(self.index(layer)).insert(shape)
+        if net is not None and layer[0] in METAL_LAYERS:
+            self.tagged.setdefault((layer[0], net), pya.Region()).insert(shape.to_itype(self.layout.dbu))
+        if routing:
+            self.routing.append((layer, box, net))
+
+    def metal(self, name, box, net, routing=True):
+        self.box((tech.metal(name).layer, tech.DRAWING), box, net, routing)
+
+    def stack(self, box, lower, upper, net):
+        """Every metal from lower to upper over box, with cut arrays between them."""
+        low, high = sorted((tech.LEVEL[lower], tech.LEVEL[upper]))
+        for level in range(low, high + 1):
+            self.metal(tech.METALS[level].name, box, net)
+        for cut in tech.between(lower, upper):
+            for square in route.cut_array(box, cut):
+                self.box((cut.layer, tech.DRAWING), square)
+
+    def text(self, layer_name, net, where):
+        layer = (tech.metal(layer_name).layer, tech.TEXT)
+        self.top.shapes(self.index(layer)).insert(pya.DText(net, pya.DTrans(pya.DVector(*where))))
+
+
+def place_devices(layout, canvas, subckt, plan):
+    placed = {}
+    for name, device in subckt.devices.items():
+        drawn = devices.build(layout, device)
+        one = Placed(drawn, plan.placements[name])
+        for cell, origin in drawn.instances:
+            local = pya.DCplxTrans(pya.DVector(*origin))
+            canvas.top.insert(pya.DCellInstArray(cell.cell_index(), one.trans * local))
+        for layer, box, net in drawn.shapes:
+            canvas.box(layer, one.box(box), net)
+        placed[name] = one
+    return placed
+
+
+def route_nets(canvas, subckt, plan, placed):
+    ends = route.connections(subckt)
+    labelled = {}
+    for net in route.routed(subckt):
+        trunk = plan.trunks[net]
+        for points in trunk.paths:
+            for box in route.path_boxes(points, trunk.width):
+                canvas.metal(trunk.layer, box, net)
+        for device, terminal in ends[net]:
+            layer, width = trunk.stub(device)
+            stub = route.stub(net, placed[device].pins[terminal], trunk, layer, width)
+            for box in route.path_boxes(stub.points, stub.width):
+                canvas.metal(stub.layer, box, net)
+            if stub.tab:
+                canvas.metal(stub.pin.layer, stub.tab, net)
+                canvas.stack(stub.cuts, stub.pin.layer, stub.layer, net)
+            if stub.junction:
+                canvas.stack(stub.junction, stub.layer, trunk.layer, net)
+        first = route.path_boxes(trunk.paths[0][:2], trunk.width)[0]
+        where = ((first[0] + first[2]) / 2, (first[1] + first[3]) / 2)
+        canvas.text(trunk.layer, net, where)
+        if net in subckt.ports:
+            canvas.box((tech.metal(trunk.layer).layer, tech.PIN), first)
+        labelled[net] = trunk.layer
+    for net, found in ends.items():
+        if net in labelled:
+            continue
+        if not found:
+            raise LayoutError(f"the port {net} reaches no device terminal")
+        device, terminal = found[0]
+        pin = placed[device].pins[terminal][0]
+        canvas.text(pin.layer, net, ((pin.box[0] + pin.box[2]) / 2, (pin.box[1] + pin.box[3]) / 2))
+        labelled[net] = pin.layer
+        print(f"note: net {net} has one terminal ({device}.{terminal}) and is left unrouted")
+    return labelled
+
+
+def check_drawing(canvas, plan, placed):
+    """Fails on shorts between the generator's own shapes, on routing over a spiral, and on anything off the die."""
+    by_layer = {}
+    for (layer, net), region in canvas.tagged.items():
+        by_layer.setdefault(layer, []).append((net, region.merged()))
+    for layer, nets in by_layer.items():
+        for index, (net, region) in enumerate(nets):
+            for other, other_region in nets[index + 1:]:
+                touching = region.interacting(other_region)
+                if not touching.is_empty():
+                    box = touching.bbox().to_dtype(canvas.layout.dbu)
+                    raise LayoutError(f"{net} and {other} touch on layer {layer} near ({box.center().x:g}, "
+                                      f"{box.center().y:g}); move the trunks or the devices in the floorplan")
+    keepouts = [(name, one.box(box)) for name, one in placed.items() for box in one.drawn.keepout]
+    die = (0.0, 0.0) + plan.die
+    for layer, box, net in canvas.routing:
+        for name, area in keepouts:
+            if box[0] < area[2] and area[0] < box[2] and box[1] < area[3] and area[1] < box[3]:
+                raise LayoutError(f"a route of {net} on layer {layer[0]} runs into {name} at {route.box_text(box)}")
+        if not inside(box, die):
+            raise LayoutError(f"a route of {net} leaves the die at {route.box_text(box)}")
+    for name, one in placed.items():
+        if not inside(one.extent, die):
+            raise LayoutError(f"{name} at {route.box_text(one.extent)} leaves the die")
+
+
+def inside(box, outer):
+    return box[0] >= outer[0] - route.EPSILON and box[1] >= outer[1] - route.EPSILON and \
+        box[2] <= outer[2] + route.EPSILON and box[3] <= outer[3] + route.EPSILON
+
+
+def generate(cell_name, netlist_path, floorplan_path, out_path):
+    # a failed build must not leave an older layout behind to be signed off
+    if os.path.exists(out_path):
+        os.remove(out_path)
+    subckt = netlist.read(netlist_path, cell_name)
+    route.substrate(subckt)
+    plan = floorplan.load(floorplan_path)
+    floorplan.check(plan, subckt, route.routed(subckt))
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell(subckt.name)
+    canvas = Canvas(layout, top)
+    placed = place_devices(layout, canvas, subckt, plan)
+    labelled = route_nets(canvas, subckt, plan, placed)
+    check_drawing(canvas, plan, placed)
+    canvas.box(tech.BOUNDARY, (0.0, 0.0) + plan.die)
+    os.makedirs(os.path.dirname(os.path.abspath(out_path)), exist_ok=True)
+    layout.write(out_path)
+    print(f"wrote {out_path}: {subckt.name}, {len(subckt.devices)} devices, {len(labelled)} nets, "
+          f"die {plan.die[0]:g} x {plan.die[1]:g} um")
+
+
+def main():
+    arguments = ARGUMENTS
+    missing = [name for name, value in arguments.items() if not value]
+    if missing:
+        sys.stderr.write("generate.py: give " + ", ".join(f"-rd {name}=..." for name in missing) + "\n")
+        sys.exit(2)
+    try:
+        generate(arguments["cell"], arguments["netlist"], arguments["floorplan"], arguments["out"])
+    except (OSError, netlist.NetlistError, floorplan.FloorplanError, route.RouteError, devices.DeviceError,
+            LayoutError) as error:
+        sys.stderr.write(f"generate.py: {error}\n")
+        sys.exit(1)
+
+
+main()

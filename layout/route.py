@@ -1,0 +1,225 @@
+from dataclasses import dataclass
+
+from . import tech
+
+DIRECTIONS = {"up": (0, 1), "down": (0, -1), "left": (-1, 0), "right": (1, 0)}
+EPSILON = 1e-6
+
+
+class RouteError(ValueError):
+    pass
+
+
+@dataclass
+class Pin:
+    """A terminal's metal (box in um) and the side a stub leaves it by. A layer change is made in a tab of the
+    pin's metal that reaches depth beyond that side, and its cuts start clear beyond it."""
+    device: str
+    terminal: str
+    layer: str
+    box: tuple
+    exit: tuple
+    depth: float = 3.0
+    clear: float = 0.0
+
+
+@dataclass
+class Stub:
+    net: str
+    pin: Pin
+    layer: str
+    width: float
+    points: list
+    tab: tuple = None
+    cuts: tuple = None
+    junction: tuple = None
+
+
+def connections(subckt):
+    """{net: [(device, terminal)]} of the terminals that get a stub."""
+    found = {net: [] for net in subckt.nets()}
+    for device in subckt.devices.values():
+        for terminal in device.kind.routed():
+            found[device.nets[terminal]].append((device.name, terminal))
+    return found
+
+
+def substrate(subckt):
+    """The one net that every substrate terminal is on, or None when no device has one."""
+    nets = {device.nets[terminal]: f"{device.name}.{terminal}" for device in subckt.devices.values()
+            for terminal in device.kind.substrate}
+    if len(nets) > 1:
+        raise RouteError("substrate terminals are on more than one net (" +
+                         ", ".join(f"{where} on {net}" for net, where in sorted(nets.items())) +
+                         "), but the substrate is one node")
+    if nets and not any(device.kind.ringed for device in subckt.devices.values()):
+        raise RouteError(f"the substrate net {next(iter(nets))} has no tap ring to tie it")
+    return next(iter(nets), None)
+
+
+def routed(subckt):
+    """The nets that are routed: those with two or more connections, a port counting as one."""
+    return [net for net, ends in connections(subckt).items() if len(ends) + (net in subckt.ports) >= 2]
+
+
+def path_length(points):
+    return sum(abs(b[0] - a[0]) + abs(b[1] - a[1]) for a, b in zip(points, points[1:]))
+
+
+def path_boxes(points, width):
+    """Rectangles that draw a path with flat ends and full corners."""
+    half = width / 2
+    boxes = []
+    for index, (a, b) in enumerate(zip(points, points[1:])):
+        start_extension = half if index > 0 else 0.0
+        end_extension = half if index < len(points) - 2 else 0.0
+        if a[1] == b[1]:
+            sign = 1 if b[0] > a[0] else -1
+            x0, x1 = a[0] - sign * start_extension, b[0] + sign * end_extension
+            boxes.append((min(x0, x1), a[1] - half, max(x0, x1), a[1] + half))
+        else:
+            sign = 1 if b[1] > a[1] else -1
+            y0, y1 = a[1] - sign * start_extension, b[1] + sign * end_extension
+            boxes.append((a[0] - half, min(y0, y1), a[0] + half, max(y0, y1)))
+    return boxes
+
+
+def exit_edge(pin):
+    """(along, low, high): the coordinate of the exit side along the exit direction, and its span across it."""
+    x0, y0, x1, y1 = pin.box
+    dx, dy = pin.exit
+    if dx:
+        return (x1 if dx > 0 else x0), y0, y1
+    return (y1 if dy > 0 else y0), x0, x1
+
+
+def span(low, high, width):
+    """The range of centres for a stub of width on an edge from low to high."""
+    if high - low >= width:
+        return low + width / 2, high - width / 2
+    middle = (low + high) / 2
+    return middle, middle
+
+
+def candidates(pin, trunk, width, lead, start_offset):
+    """Stub centre lines from pin to the trunk: a straight run into a crossing segment, or one bend onto a
+    parallel one."""
+    along, low, high = exit_edge(pin)
+    horizontal = bool(pin.exit[0])
+    sign = pin.exit[0] or pin.exit[1]
+    begin = along + sign * start_offset
+    first, last = span(low, high, width)
+    middle = (low + high) / 2
+    half = width / 2
+
+    def place(position, across):
+        position, across = tech.snap(position), tech.snap(across)
+        return (position, across) if horizontal else (across, position)
+
+    found = []
+    for a, b in trunk.segments():
+        segment_horizontal = a[1] == b[1]
+        if segment_horizontal == horizontal:
+            # parallel to the exit: run out, bend, and meet it from the side
+            line = a[1] if horizontal else a[0]
+            stretch_low, stretch_high = sorted((a[0], b[0]) if horizontal else (a[1], b[1]))
+            stretch_low, stretch_high = stretch_low + half, stretch_high - half
+            if stretch_low > stretch_high + EPSILON:
+                continue
+            turn = min(max(begin + sign * lead, stretch_low), stretch_high)
+            if (turn - begin) * sign < lead - EPSILON:
+                continue
+            across = min(max(line, first), last)
+            if abs(across - line) < EPSILON:
+                found.append([place(begin, across), place(turn, across)])
+            else:
+                found.append([place(begin, across), place(turn, across), place(turn, line)])
+        else:
+            # crossing the exit: run straight into it
+            line = a[0] if horizontal else a[1]
+            if (line - begin) * sign <= EPSILON:
+                continue
+            stretch_low, stretch_high = sorted((a[1], b[1]) if horizontal else (a[0], b[0]))
+            low_end, high_end = max(stretch_low + half, first), min(stretch_high - half, last)
+            if low_end > high_end + EPSILON:
+                continue
+            across = min(max(middle, low_end), high_end)
+            found.append([place(begin, across), place(line, across)])
+    return found
+
+
+def stub(net, pins, trunk, layer, width):
+    """The shortest stub from any of a terminal's pins to its net's trunk."""
+    best = None
+    for pin in pins:
+        change = pin.layer != layer
+        offset = pin.clear if change else 0.0
+        lead = max(pin.depth - pin.clear, width) if change else width
+        for points in candidates(pin, trunk, width, lead, offset):
+            length = path_length(points)
+            if best is None or length < best[0] - EPSILON:
+                best = (length, pin, points, change)
+    if best is None:
+        terminal = f"{pins[0].device}.{pins[0].terminal}" if pins else "a terminal"
+        raise RouteError(f"net {net}: {terminal} cannot reach its trunk from any side")
+    _, pin, points, change = best
+    result = Stub(net, pin, layer, width, points)
+    sign = pin.exit[0] or pin.exit[1]
+    begin = points[0]
+    if change:
+        along, _, _ = exit_edge(pin)
+        reach = along + sign * pin.depth
+        result.tab = aligned(pin.exit, begin, along, reach, width)
+        result.cuts = aligned(pin.exit, begin, along + sign * pin.clear, reach, width)
+    if layer != trunk.layer:
+        end, before = points[-1], points[-2]
+        vertical = end[0] == before[0]
+        result.junction = centred(end, width if vertical else trunk.width, trunk.width if vertical else width)
+    return result
+
+
+def aligned(direction, begin, start, stop, width):
+    """The box that runs from start to stop along direction, width wide around begin."""
+    low, high = sorted((start, stop))
+    if direction[0]:
+        return (low, begin[1] - width / 2, high, begin[1] + width / 2)
+    return (begin[0] - width / 2, low, begin[0] + width / 2, high)
+
+
+def centred(point, width, height):
+    return (point[0] - width / 2, point[1] - height / 2, point[0] + width / 2, point[1] + height / 2)
+
+
+def cut_array(box, cut):
+    """Cut boxes filling box with the cut's size, spacing and the larger enclosure of its two metals."""
+    inset = max(cut.below, cut.above)
+    x0, y0, x1, y1 = box[0] + inset, box[1] + inset, box[2] - inset, box[3] - inset
+    pitch = cut.size + cut.space
+    columns = int((x1 - x0 + cut.space) / pitch + EPSILON)
+    rows = int((y1 - y0 + cut.space) / pitch + EPSILON)
+    if columns < 1 or rows < 1:
+        raise RouteError(f"{cut.name} does not fit in {box_text(box)}")
+    left = tech.snap((x0 + x1 - (columns * pitch - cut.space)) / 2)
+    bottom = tech.snap((y0 + y1 - (rows * pitch - cut.space)) / 2)
+    return [(left + column * pitch, bottom + row * pitch, left + column * pitch + cut.size,
+             bottom + row * pitch + cut.size) for column in range(columns) for row in range(rows)]
+
+
+def box_text(box):
+    return "(" + ", ".join(f"{value:g}" for value in box) + ")"
+
+
+def transform(orient, shift, point):
+    a, b, c, d = orient
+    return a * point[0] + b * point[1] + shift[0], c * point[0] + d * point[1] + shift[1]
+
+
+def transform_box(orient, shift, box):
+    corners = [transform(orient, shift, (x, y)) for x in (box[0], box[2]) for y in (box[1], box[3])]
+    xs, ys = [x for x, _ in corners], [y for _, y in corners]
+    return min(xs), min(ys), max(xs), max(ys)
+
+
+def transform_direction(orient, direction):
+    a, b, c, d = orient
+    return a * direction[0] + b * direction[1], c * direction[0] + d * direction[1]

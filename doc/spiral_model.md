@@ -88,14 +88,14 @@ Rdc and Rskin are resistors with a model temperature coefficient and tnom = 27, 
 
 ## Shunt branches
 
-The oxide capacitance uses the area and edge rules of the Magic extraction, so that it equals what Magic counts for the same metal. Each strip has an area w l and two edges of length l.
+The oxide capacitance uses the area and edge capacitances of the PDK's Magic extraction rules. Each strip has an area w l and two edges of length l. Neighbouring turns shield the edges that face each other, so only the outer edge of the outer turn and the inner edge of the inner turn carry the TopMetal2 fringe, which is 2/n of the winding's edge length. The TopMetal1 leads and underpass keep both edges.
 
 ```
-Cox_total = (C_area_tm2 w + 2 C_edge_tm2) l_tm2 + (C_area_tm1 w + 2 C_edge_tm1) l_tm1
+Cox_total = (C_area_tm2 w + 2 C_edge_tm2 / n) l_tm2 + (C_area_tm1 w + 2 C_edge_tm1) l_tm1
 Cox       = Cox_total / 2                     per port
 ```
 
-Every edge is counted as an open edge, as in Magic's rule, although neighbouring turns shield part of the fringe, so Cox is on the high side.
+Magic itself counts less under the spiral: on a lone two-turn spiral (w 8 um, d 120 um) it finds 28.35 fF, which is the area term alone (29.4 fF by the equation above). For an 8 um strip about 11 um above the substrate the fringe is as large as the area term, so the model keeps it. With every edge counted as open, the same spiral would give 92 fF, and the equation above gives 65 fF.
 
 The substrate is taken as a half space of the bulk resistivity rho under a disk of the outer octagon's area, with radius a = d_out sqrt(2 (sqrt(2) - 1)/pi). Such a disk has a spreading resistance rho/(4a) and a capacitance 4 a eps_si eps0 with eps_si = 11.9. Split between the two ports, this gives
 
@@ -171,10 +171,10 @@ The drawn TopMetal2 and TopMetal1 centre lines agree with l_tm2 and l_tm1 within
 
 | Target | w, s | Turns | d | d_out | Wheeler L | Q at 4.0 GHz |
 |---|---|---|---|---|---|---|
-| 1.452 nH | 8 um, 2.1 um | 2 | 157.32 um | 193.54 um | 1.4520 nH | 7.5 |
-| 2.049 nH | 8 um, 2.1 um | 2 | 213.38 um | 249.60 um | 2.0490 nH | 7.7 |
+| 1.452 nH | 8 um, 2.1 um | 2 | 157.32 um | 193.54 um | 1.4520 nH | 7.6 |
+| 2.049 nH | 8 um, 2.1 um | 2 | 213.38 um | 249.60 um | 2.0490 nH | 7.9 |
 
-With w = 8 um three turns need at least d = 123.97 um, which already gives more than 2.049 nH, so two turns are the only fit for both targets. A wider strip raises Q because the series resistance falls faster than the footprint grows (w = 12 um gives Q = 10.1 at d = 164.66 um and 10.1 at d = 222.59 um), at the cost of more oxide capacitance per port (72 fF and 91 fF against 57 fF and 73 fF). The model holds no current crowding across the strip, so the gain in Q for w beyond about 12 um is optimistic.
+With w = 8 um three turns need at least d = 123.97 um, which already gives more than 2.049 nH, so two turns are the only fit for both targets. A wider strip raises Q because the series resistance falls faster than the footprint grows (w = 12 um gives Q = 10.3 at d = 164.66 um and 10.4 at d = 222.59 um), at the cost of more oxide capacitance per port (53 fF and 66 fF against 39 fF and 50 fF). The model holds no current crowding across the strip, so the gain in Q for w beyond about 12 um is optimistic.
 
 ## Element values
 
@@ -187,11 +187,11 @@ Reference geometry w = 8 um, s = 2.1 um, d = 160 um, two turns:
 | Lskin | 190 pH | 211 pH | 165 pH |
 | Rs at DC | 2.12 ohm | 3.20 ohm | 1.25 ohm |
 | Rs at 4.0 GHz | 4.51 ohm | 5.80 ohm | 3.23 ohm |
-| Cox per port | 57.8 fF | 57.8 fF | 57.8 fF |
+| Cox per port | 39.9 fF | 39.9 fF | 39.9 fF |
 | Csub per port | 21.2 fF | 21.2 fF | 21.2 fF |
 | Rsub per port | 2.48 kohm | 2.48 kohm | 2.48 kohm |
 | Cp | 10.9 fF | 10.9 fF | 10.9 fF |
-| Q at 4.0 GHz | 7.5 | 6.0 | 10.2 |
+| Q at 4.0 GHz | 7.7 | 6.1 | 10.4 |
 
 ## Python interface
 
