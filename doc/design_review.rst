@@ -68,8 +68,8 @@ The cases below were raised by reading the plan. Each was run as far as the buil
      - Covered by
    * - S1
      - With ``cox = 0`` and the spiral metal capacitance put to ground, the extraction drops every spiral's substrate loss from each signed-off figure.
-     - See the spiral model notes for the form used.
-     - ``tests/test_extract.py`` and ``tests/test_spiral.py``.
+     - Fixed. The spiral model keeps Rsub and Csub at every value of cox, and the extraction places the spiral metal capacitance on the model's substrate nodes (xlp.sa, xlp.sb), so the extracted netlist equals the model with cox = 1. At 4.0 GHz the shunt branch of one port of Lp has 0.159 mS of loss (6.3 kohm), which the port-to-ground form would have dropped.
+     - ``tests/test_extract.py`` (the extracted form against cox = 1 from 1 to 9 GHz) and ``tests/test_spiral.py`` (the loss seen through sa with cox = 0).
    * - S2
      - The gate of M3 reaches 1.5 to 1.8 V at ff with -5 dBm input, beyond the 1.65 V gate rating of the lv NMOS (SG13G2 Process Specification, section 2.1), and no row limits gate voltage.
      - The Cg4 sweep of the main stage holds the peak gate-source and gate-drain voltage of M3 and M4 to 1.65 V. The whole-driver stress table and the wake and drive benches are not built yet.
