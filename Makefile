@@ -44,7 +44,7 @@ build/pex/%.spice: build/gds/%.gds cells/%.spice cells/%.probes pex/*.py bucsize
 signoff: install netlist gds pex
 	signoff run signoff/uwb_driver.toml
 
-test: build/.installed
+test: install
 	$(PYTHON) -m pytest -q
 
 clean:

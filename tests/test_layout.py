@@ -100,8 +100,8 @@ def test_reader_takes_m_of_one():
 
 
 def test_reader_refuses_a_missing_subckt_and_a_missing_ends():
-    with pytest.raises(netlist.NetlistError, match="no .subckt nokit"):
-        netlist.parse(case_text(), "nokit")
+    with pytest.raises(netlist.NetlistError, match="no .subckt absent_cell"):
+        netlist.parse(case_text(), "absent_cell")
     with pytest.raises(netlist.NetlistError, match="no .ends"):
         netlist.parse(case_text().replace(".ends layout_stage", ""), "layout_stage")
 
@@ -167,8 +167,8 @@ def test_floorplan_without_a_trunk_fails():
 def test_floorplan_with_an_unknown_device_fails():
     stage = committed()
     data = floorplan_data()
-    data["device"]["Mnokit"] = {"at": [0.0, 0.0]}
-    with pytest.raises(floorplan.FloorplanError, match="places Mnokit"):
+    data["device"]["Mstray"] = {"at": [0.0, 0.0]}
+    with pytest.raises(floorplan.FloorplanError, match="places Mstray"):
         floorplan.check(floorplan.parse(data), stage, route.routed(stage))
 
 
@@ -184,8 +184,8 @@ def test_floorplan_missing_a_device_fails():
 def test_floorplan_with_a_trunk_for_no_net_fails():
     stage = committed()
     data = floorplan_data()
-    data["net"]["nokit"] = copy.deepcopy(next(iter(data["net"].values())))
-    with pytest.raises(floorplan.FloorplanError, match="trunk for nokit"):
+    data["net"]["stray"] = copy.deepcopy(next(iter(data["net"].values())))
+    with pytest.raises(floorplan.FloorplanError, match="trunk for stray"):
         floorplan.check(floorplan.parse(data), stage, route.routed(stage))
 
 
