@@ -1,8 +1,10 @@
 import math
-from pathlib import Path
+import tomllib
 from dataclasses import dataclass
+from pathlib import Path
 
-from . import ngspice
+from . import ngspice, spiral
+from .netlist import render
 
 # reference paper, section 2, equations 11 to 14
 LP_COEFFICIENT = 0.73
@@ -16,6 +18,9 @@ RPPD_SHEET = 260.0
 RPPD_HEAD = 35e-6  # ohm m, at each end
 RPPD_WIDTH_GAIN = 0.006e-6
 GRID = 0.01e-6
+
+LIMITS = ngspice.ROOT / "signoff/uwb_driver.limits.toml"
+SPIRAL_MODEL = ngspice.ROOT / "models/spiral.spice"
 
 
 class TargetError(ValueError):
@@ -146,13 +151,8 @@ def pick_cg4(results, vds_target, gate_limit):
     return max(allowed, key=lambda entry: entry[0])
 
 
-LIMITS = ngspice.ROOT / "signoff/uwb_driver.limits.toml"
-SPIRAL_MODEL = ngspice.ROOT / "models/spiral.spice"
-
-
 def corners(path=LIMITS):
     """The specification's corners by name, as the sign-off tool reads them."""
-    import tomllib
     try:
         table = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
@@ -260,7 +260,6 @@ class Stage:
 
 
 def spiral_text(geometry):
-    from . import spiral
     return (f"inductor2 w {geometry.w:g} um, s {geometry.s:g} um, d {geometry.d:g} um, {geometry.turns} turns, "
             f"Wheeler {spiral.wheeler_inductance(geometry) * 1e9:.3f} nH")
 
@@ -271,14 +270,11 @@ def cmim_text(capacitor):
 
 
 def render_stage(target, values):
-    from .netlist import render
     return render("pa_stage.spice.j2", target=target, **values)
 
 
 def size_stage(target_path, rl=None, f0=None):
     """Sizes pa_stage from a target file and returns the Stage with its netlist values."""
-    import tomllib
-    from . import spiral
     path = Path(target_path)
     try:
         target = tomllib.loads(path.read_text())
@@ -346,7 +342,6 @@ def size_stage(target_path, rl=None, f0=None):
 
 def series_capacitance(ls, f0):
     """Cs that resonates at f0 with the drawn Ls, whose winding capacitance raises its reactance over Wheeler's."""
-    from . import spiral
     model = spiral.pi_model(ls)
     omega = 2 * math.pi * f0
     through = 1 / (1 / model.series_impedance(f0) + 1j * omega * model.cp)
@@ -355,7 +350,6 @@ def series_capacitance(ls, f0):
 
 def spiral_shunt(lp, ls, f0):
     """Capacitance that the spirals put on d4 at f0: Lp's shunt branch and winding capacitance, Ls's shunt branch."""
-    from . import spiral
     omega = 2 * math.pi * f0
     feed, series = spiral.pi_model(lp), spiral.pi_model(ls)
     return (feed.shunt_admittance(f0).imag + series.shunt_admittance(f0).imag) / omega + feed.cp
