@@ -18,6 +18,7 @@ RPPD_SHEET = 260.0
 RPPD_HEAD = 35e-6  # ohm m, at each end
 RPPD_WIDTH_GAIN = 0.006e-6
 GRID = 0.01e-6
+BIAS_RANGE = (0.3, 1.0)
 
 LIMITS = ngspice.ROOT / "signoff/uwb_driver.limits.toml"
 SPIRAL_MODEL = ngspice.ROOT / "models/spiral.spice"
@@ -109,13 +110,19 @@ Iprobe 0 d4 dc 0 ac 1
 
 def switch_bias(switch, vdd, corner=None):
     """Gate voltage of M3 for the stage current, with M4's gate at vcasc and d4 fed from vdd."""
-    low, high = 0.3, 1.0
+    low, high = BIAS_RANGE
     current = positive("switch.current", switch["current"])
     probe = "op\nlet idd = -i(vdd)\nprint idd"
+
+    def drawn(vg3):
+        return ngspice.run(stack_deck(switch, vg3, vdd, probe, corner))["idd"]
+
+    if not drawn(low) < current < drawn(high):
+        raise TargetError(f"switch.current {current * 1e3:g} mA is not reached with the gate of M3 between "
+                          f"{low:g} and {high:g} V")
     for _ in range(24):
         middle = (low + high) / 2
-        drawn = ngspice.run(stack_deck(switch, middle, vdd, probe, corner))["idd"]
-        if drawn < current:
+        if drawn(middle) < current:
             low = middle
         else:
             high = middle

@@ -116,3 +116,10 @@ def test_corners_refuse_garbled_toml(tmp_path):
     limits.write_text("[[corner]\nname = tt\n")
     with pytest.raises(classe.TargetError, match="cannot read"):
         classe.corners(limits)
+
+
+@pytest.mark.parametrize("current", [1.0, 1e-12])
+def test_switch_bias_outside_the_gate_range_fails(current):
+    switch = {"width": 160e-6, "length": 0.13e-6, "fingers": 80, "current": current}
+    with pytest.raises(classe.TargetError, match="not reached"):
+        classe.switch_bias(switch, 1.2)
