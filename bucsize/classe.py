@@ -32,11 +32,24 @@ SETTLE_DRIVE = 0.05
 SETTLE_STEP = 0.5e-9
 SETTLE_STOP = 15e-9
 
+# settled when, over the last carrier periods, the envelope and the period means of g4 spread no more than these
+SETTLE_TAIL = 8
+SETTLE_ENVELOPE_SPREAD = 0.2  # dB
+SETTLE_GATE_SPREAD = 0.005  # fraction of the final g4
+
+# an unsettled run is repeated this many times, each one longer by this many carrier periods
+SETTLE_EXTENSIONS = 2
+SETTLE_EXTENSION_PERIODS = 40
+
 LIMITS = ngspice.ROOT / "signoff/uwb_driver.limits.toml"
 SPIRAL_MODEL = ngspice.ROOT / "models/spiral.spice"
 
 
 class TargetError(ValueError):
+    pass
+
+
+class Unsettled(TargetError):
     pass
 
 
@@ -248,7 +261,7 @@ print gain
 """
 
 
-def settle_deck(subcircuit, corner, vbias, f0, rl, wiring=0.0):
+def settle_deck(subcircuit, corner, vbias, f0, rl, wiring=0.0, stop=SETTLE_STOP):
     return f"""pa_stage settling after a vcasc step
 {stage_header(corner)}
 {subcircuit}
@@ -259,7 +272,7 @@ Rload rf_out 0 {rl}
 Xdut g3 vcasc rf_out vdd 0 pa_stage
 {wiring_line(wiring)}
 .control
-tran {1 / f0 / 64} {SETTLE_STOP} 0 {1 / f0 / 64}
+tran {1 / f0 / 64} {stop} 0 {1 / f0 / 64}
 linearize v(xdut.g4) v(rf_out)
 wrdata settle.txt v(xdut.g4) v(rf_out)
 .endc
@@ -273,29 +286,61 @@ class Settling:
     envelope: float
 
 
+def period_means(times, values, edges, period):
+    """Mean of a sampled waveform over each period from the given edges, the samples joined by straight lines."""
+    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(times) * (values[1:] + values[:-1]) / 2)))
+
+    def integral(at):
+        index = np.clip(np.searchsorted(times, at, side="right") - 1, 0, len(times) - 2)
+        offset = at - times[index]
+        slope = (values[index + 1] - values[index]) / (times[index + 1] - times[index])
+        return cumulative[index] + offset * (values[index] + slope * offset / 2)
+
+    return (integral(edges + period) - integral(edges)) / period
+
+
 def settling_times(times, gate, output, f0, start=SETTLE_STEP):
     """Time from the vcasc step until g4 stays above 90 % of its final value, and until the output envelope stays
-    within 1 dB of its final value. The envelope is the peak of |v(rf_out)| over each carrier period."""
+    within 1 dB of its final value. The envelope is the peak of |v(rf_out)| over each carrier period, and the final
+    value of g4 is its mean over the last whole carrier period."""
     times, gate, output = (np.asarray(values, dtype=float) for values in (times, gate, output))
-    if not (len(times) == len(gate) == len(output)) or len(times) < 2 or not np.all(np.isfinite(times)):
+    if (times.ndim != 1 or not (len(times) == len(gate) == len(output)) or len(times) < 2
+            or not all(np.all(np.isfinite(values)) for values in (times, gate, output))
+            or not np.all(np.diff(times) > 0)):
         raise TargetError("the settling run gave no usable waveform")
     period = 1 / f0
-    if times[-1] - start < 8 * period:
-        raise TargetError("the settling run ends less than 8 carrier periods after the step")
-    final = gate[-1]
+
+    # whole carrier periods from the step
+    whole = int(np.floor((times[-1] - start) / period + 1e-6))
+    if whole < SETTLE_TAIL:
+        raise TargetError(f"the settling run ends less than {SETTLE_TAIL} carrier periods after the step")
+    edges = start + period * np.arange(whole)
+    means = period_means(times, gate, edges, period)
+    final = means[-1]
     if final <= 0:
         raise TargetError(f"g4 ends at {final:.3f} V after the vcasc step")
-    low = np.nonzero((times >= start) & (gate < 0.9 * final))[0]
-    gate_time = (times[low[-1] + 1] if len(low) else start) - start
-
-    edges = np.arange(start, times[-1] - period / 2, period)
     peaks = np.array([np.max(np.abs(output[(times >= a) & (times < a + period)]), initial=0.0) for a in edges])
-    tail = peaks[-8:]
+    tail = peaks[-SETTLE_TAIL:]
     if np.min(tail) <= 0:
         raise TargetError("the output carries no carrier at the end of the settling run")
-    earlier = gate[times <= times[-1] - 1e-9][-1]
-    if 20 * np.log10(np.max(tail) / np.min(tail)) > 0.2 or abs(final - earlier) > 0.01 * final:
-        raise TargetError("g4 or the output envelope has not settled by the end of the settling run")
+
+    # settled over the tail
+    envelope_spread = 20 * np.log10(np.max(tail) / np.min(tail))
+    gate_spread = np.ptp(means[-SETTLE_TAIL:])
+    moving = []
+    if envelope_spread > SETTLE_ENVELOPE_SPREAD:
+        moving.append(f"the output envelope spreads {envelope_spread:.3f} dB over the last {SETTLE_TAIL} carrier "
+                      f"periods, above {SETTLE_ENVELOPE_SPREAD:g} dB")
+    if gate_spread > SETTLE_GATE_SPREAD * final:
+        moving.append(f"the carrier-period means of g4 spread {gate_spread * 1e3:.2f} mV "
+                      f"({100 * gate_spread / final:.2f} %) over the last {SETTLE_TAIL} carrier periods, above "
+                      f"{100 * SETTLE_GATE_SPREAD:g} %")
+    if moving:
+        raise Unsettled(f"the stage has not settled by the end of the settling run at {times[-1] * 1e9:.2f} ns: "
+                        + " and ".join(moving))
+
+    low = np.nonzero((times >= start) & (gate < 0.9 * final))[0]
+    gate_time = (times[low[-1] + 1] if len(low) else start) - start
     reference = np.mean(tail)
     outside = np.nonzero(np.abs(20 * np.log10(np.maximum(peaks, 1e-30) / reference)) > 1.0)[0]
     envelope_time = (edges[outside[-1] + 1] if len(outside) else start) - start
@@ -303,14 +348,23 @@ def settling_times(times, gate, output, f0, start=SETTLE_STEP):
 
 
 def cascode_settling(subcircuit, corner, vbias, f0, rl, wiring=0.0):
-    _, texts = ngspice.run(settle_deck(subcircuit, corner, vbias, f0, rl, wiring), read=["settle.txt"])
-    try:
-        rows = np.array([[float(word) for word in line.split()] for line in texts["settle.txt"].splitlines() if line.strip()])
-    except ValueError:
-        raise TargetError("the settling run wrote a line that is not numbers") from None
-    if rows.ndim != 2 or rows.shape[1] != 4:
-        raise TargetError("the settling run wrote no waveform of g4 and rf_out")
-    return settling_times(rows[:, 0], rows[:, 1], rows[:, 3], f0)
+    """Settling times of the stage after a vcasc step, from a run lengthened by whole carrier periods until settled."""
+    for extension in range(SETTLE_EXTENSIONS + 1):
+        stop = SETTLE_STOP + extension * SETTLE_EXTENSION_PERIODS / f0
+        _, texts = ngspice.run(settle_deck(subcircuit, corner, vbias, f0, rl, wiring, stop), read=["settle.txt"])
+        try:
+            rows = np.array([[float(word) for word in line.split()] for line in texts["settle.txt"].splitlines()
+                             if line.strip()])
+        except ValueError:
+            raise TargetError("the settling run wrote a line that is not numbers") from None
+        if rows.ndim != 2 or rows.shape[1] != 4:
+            raise TargetError("the settling run wrote no waveform of g4 and rf_out")
+        try:
+            return settling_times(rows[:, 0], rows[:, 1], rows[:, 3], f0)
+        except Unsettled as error:
+            unsettled = error
+    raise Unsettled(f"{unsettled} (after {SETTLE_EXTENSIONS + 1} runs, each {SETTLE_EXTENSION_PERIODS} carrier "
+                    "periods longer than the one before)")
 
 
 @dataclass
