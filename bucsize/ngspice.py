@@ -30,18 +30,32 @@ def corner_lines(process="tt", res="typ", cap="typ"):
     ])
 
 
-def run(deck, read=()):
+def spiceinit(*lines):
+    """The kit's .spiceinit with one thread a run and the given lines after it.
+
+    ngspice starts two threads by its own default whatever OMP_NUM_THREADS says, and runs that outnumber the cores
+    then stall each other.
+    """
+    kit = kit_root()
+    return (kit / "libs.tech/ngspice/.spiceinit").read_text().rstrip("\n") + "\n" + "\n".join(
+        ["set num_threads=1", *lines]) + "\n"
+
+
+def run(deck, read=(), folder=None):
     """Runs one deck in batch mode with one thread and returns {name: value} of its printed figures.
 
     With read, the files of those names that the deck writes in its folder are returned as texts beside the figures.
+    With folder, the run is made there and the folder is kept.
     """
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise SimulationError("ngspice is not on PATH")
-    kit = kit_root()
-    with tempfile.TemporaryDirectory(prefix="bucsize-") as folder:
-        shutil.copy(kit / "libs.tech/ngspice/.spiceinit", Path(folder) / ".spiceinit")
-        (Path(folder) / "deck.sp").write_text(deck)
+    init = spiceinit()
+    with tempfile.TemporaryDirectory(prefix="bucsize-") as scratch:
+        folder = Path(folder or scratch)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(init)
+        (folder / "deck.sp").write_text(deck)
         env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
         done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
                               timeout=600)

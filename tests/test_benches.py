@@ -12,6 +12,8 @@ from typing import NamedTuple
 import numpy as np
 import pytest
 
+from bucsize import ngspice as ngspice_run
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
 KIT = "ihp-sg13g2"
@@ -62,13 +64,13 @@ def run(deck):
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise BenchError("ngspice is not on PATH")
-    root = os.environ.get("PDK_ROOT")
-    init = Path(root, KIT, "libs.tech/ngspice/.spiceinit") if root else None
-    if init is None or not init.is_file():
-        raise BenchError(f"PDK_ROOT does not hold {KIT}")
-    with tempfile.TemporaryDirectory(prefix="bench-") as folder:
+    try:
         # sign-off's own start-up file sets one thread and ten printed digits
-        (Path(folder) / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\nset numdgt=10\n")
+        init = ngspice_run.spiceinit("set numdgt=10")
+    except ngspice_run.SimulationError as error:
+        raise BenchError(str(error)) from None
+    with tempfile.TemporaryDirectory(prefix="bench-") as folder:
+        (Path(folder) / ".spiceinit").write_text(init)
         (Path(folder) / "deck.sp").write_text(deck)
         try:
             done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300,

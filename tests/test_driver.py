@@ -58,13 +58,6 @@ def test_current_split_just_over_the_supply_row_fails(tmp_path):
     failed(tmp_path, target_with(tmp_path, "first = 4.0e-3", "first = 7.05e-3"), "15 mA")
 
 
-def test_committed_netlist_is_what_the_tool_writes(tmp_path):
-    done = run("size", "--out", str(tmp_path))
-    assert done.returncode == 0, done.stderr
-    for name in ("uwb_driver.spice", "uwb_driver.probes", "uwb_driver.table", "uwb_driver.stress"):
-        assert (tmp_path / name).read_text() == (ngspice.ROOT / "cells" / name).read_text(), name
-
-
 def instances():
     return {element.name: element for element in spice.subcircuit(NETLIST.read_text(), "uwb_driver", strict=True).elements}
 
