@@ -38,13 +38,14 @@ build/cells/uwb_driver.spice: design/uwb_driver.toml design/pa_stage.toml bucsiz
 # layout and extraction are built from the committed schematic, so a patched schematic reaches both
 gds: $(CELLS:%=build/gds/%.gds)
 
-# a layout whose trunks or spirals fail their check is removed, as the generator removes its own on a failed build
+# a layout whose trunks, spirals or spiral coupling fail their check is removed, as the generator removes its own on a failed build
 # each cell's KLayout gets its own TMPDIR, because the kit's PCell library writes a file of fixed name there
 build/gds/%.gds: cells/%.spice layout/%.toml layout/*.py bucsize/spice.py bucsize/spiral.py
 	mkdir -p build/gds build/tmp/$*
 	TMPDIR=$(abspath build/tmp/$*) klayout -zz -r layout/generate.py -rd cell=$* -rd netlist=cells/$*.spice -rd floorplan=layout/$*.toml -rd out=$@
 	$(PYTHON) layout/trunk_check.py --gds $@ --cell $* --netlist cells/$*.spice || { rm -f $@ build/gds/$*.routing.json; exit 1; }
 	$(PYTHON) layout/spiral_check.py --gds $@ --cell $* --netlist cells/$*.spice || { rm -f $@ build/gds/$*.routing.json; exit 1; }
+	$(PYTHON) layout/coupling_check.py --gds $@ --cell $* --netlist cells/$*.spice || { rm -f $@ build/gds/$*.routing.json; exit 1; }
 
 pex: $(CELLS:%=build/pex/%.spice)
 
