@@ -57,8 +57,16 @@ C_SIDE_TM2 = 227.323e-18
 SIDE_OFFSET_TM2 = 1.893e-6
 
 SKIN_FREQUENCY = 4e9
-# fall of the series inductance from DC to the skin frequency, as a fraction of it
-SKIN_DRIFT = 0.015
+
+# skin ladder fitted to models/spiral_skin.csv by python3 -m bucsize.filament --fit: two sections for each strip,
+# each (a0, a1, a2, c0, c1, c2) for a weight a0 + a1 u + a2 u^2 and a corner exp(c0 + c1 u + c2 u^2) GHz, with
+# u = (w - 10 um)/2 um
+SKIN_LADDER = {
+    "tm2": ((0.7635, 0.1028, -0.0231, 1.4246, -0.0208, -0.0137), (20.0, 0.0025, 5.201, 4.3192, -0.0135, 0.1105)),
+    "tm2_alone": ((0.4236, 0.1032, -0.0015, 1.3313, -0.0599, 0.0531), (2.196, 0.6365, 0.0335, 3.0062, 0.1889, -0.0181)),
+    "tm1": ((0.2558, 0.0213, 0.0028, 0.9829, -0.1957, 0.0375), (0.9331, -0.0011, 0.0205, 2.6385, -0.0931, 0.0386)),
+}
+
 OCTAGON_PERIMETER = 8 * math.tan(math.pi / 8)
 OCTAGON_AREA = 2 * (math.sqrt(2) - 1)
 
@@ -275,6 +283,24 @@ def one_sided_skin_factor(rsh, thickness, frequency=SKIN_FREQUENCY):
     return ratio / (1 - math.exp(-ratio))
 
 
+def ladder_branches(coefficients, w):
+    """(weight, corner frequency in Hz) of every section of a skin ladder for a strip w um wide (or an array), at the
+    typical sheet resistance. Widths beyond the fitted range take the ladder of the nearest edge."""
+    low, high = FIT_WIDTH
+    u = np.clip((np.asarray(w, dtype=float) - (low + high) / 2) / ((high - low) / 2), -1, 1)
+    return [(a0 + a1 * u + a2 * u * u, 1e9 * np.exp(c0 + c1 * u + c2 * u * u))
+            for a0, a1, a2, c0, c1, c2 in coefficients]
+
+
+def ladder_factor(coefficients, w, frequency):
+    """AC over DC resistance of a skin ladder at a frequency in Hz, at the typical sheet resistance."""
+    total = 1.0
+    for weight, corner in ladder_branches(coefficients, w):
+        ratio = (np.asarray(frequency, dtype=float) / corner) ** 2
+        total = total + weight * ratio / (1 + ratio)
+    return total
+
+
 @dataclasses.dataclass(frozen=True)
 class OxideCapacitance:
     total: float
@@ -294,17 +320,46 @@ def oxide_capacitance(geometry):
 
 
 @dataclasses.dataclass(frozen=True)
+class SkinSection:
+    """One R || L section of the skin ladder: resistance (ohm) at T0, inductance (H) and temperature coefficient."""
+    resistance: float
+    inductance: float
+    tc: float
+
+
+def skin_sections(geometry, rsh_tm1=RSH_TM1, rsh_tm2=RSH_TM2, ladder=None):
+    """Skin ladder of the spiral for the corner's sheet resistances: the winding's sections, then those of the
+    TopMetal1 leads and underpasses. A single turn has no TopMetal1, so both halves of its TopMetal2 take a ladder."""
+    ladder = SKIN_LADDER if ladder is None else ladder
+    if geometry.turns > 1:
+        parts = [("tm2", rsh_tm2, RSH_TM2, geometry.tm2_length, TC_TM2),
+                 ("tm1", rsh_tm1, RSH_TM1, geometry.tm1_length, TC_TM1)]
+    else:
+        parts = [("tm2_alone", rsh_tm2, RSH_TM2, geometry.tm2_length / 2, TC_TM2)] * 2
+
+    # resistance and corner frequency both scale with the sheet resistance, so the inductance takes the typical one
+    sections = []
+    for strip, rsh, typical, length, tc in parts:
+        for weight, corner in ladder_branches(ladder[strip], geometry.w):
+            weight, corner = float(weight), float(corner)
+            if weight <= 0 or corner <= 0:
+                raise SpiralError(f"the {strip} skin ladder gives a weight {weight:g} and corner {corner:g} Hz at "
+                                  f"w {geometry.w:g} um")
+            sections.append(SkinSection(weight * rsh * length / geometry.w,
+                                        weight * typical * length / geometry.w / (2 * math.pi * corner), tc))
+    return tuple(sections)
+
+
+@dataclasses.dataclass(frozen=True)
 class PiModel:
     """Element values of models/spiral.spice for one instance (H, ohm, F). Shunt values are per port."""
     geometry: Geometry
     temperature: float
     inductance: float
     lmain: float
-    lskin: float
     rdc0: float
     tc_dc: float
-    rskin0: float
-    tc_skin: float
+    sections: tuple
     cox: float
     csub: float
     rsub: float
@@ -314,14 +369,16 @@ class PiModel:
     def rs_dc(self):
         return self.rdc0 * (1 + self.tc_dc * (self.temperature - T0))
 
-    @property
-    def rskin(self):
-        return self.rskin0 * (1 + self.tc_skin * (self.temperature - T0))
-
     def series_impedance(self, frequency):
         omega = 2 * math.pi * frequency
-        skin = 1j * omega * self.lskin * self.rskin / (self.rskin + 1j * omega * self.lskin)
-        return self.rs_dc + 1j * omega * self.lmain + skin
+        total = self.rs_dc + 1j * omega * self.lmain
+        for section in self.sections:
+            resistance = section.resistance * (1 + section.tc * (self.temperature - T0))
+            total += 1j * omega * section.inductance * resistance / (resistance + 1j * omega * section.inductance)
+        return total
+
+    def series_inductance(self, frequency):
+        return self.series_impedance(frequency).imag / (2 * math.pi * frequency)
 
     @property
     def rs_skin(self):
@@ -355,16 +412,9 @@ def pi_model(geometry, rsh_tm1=RSH_TM1, rsh_tm2=RSH_TM2, temperature=T0, cox=1.0
     r_tm2 = rsh_tm2 * geometry.tm2_length / geometry.w
     r_tm1 = rsh_tm1 * geometry.tm1_length / geometry.w
     r_via = geometry.via_arrays * R_TOPVIA2 / geometry.via_columns ** 2
-    skin_tm2 = (skin_factor(rsh_tm2, THICK_TM2) - 1) * r_tm2
-    skin_tm1 = (skin_factor(rsh_tm1, THICK_TM1) - 1) * r_tm1
     rdc0 = r_tm2 + r_tm1 + r_via
     inductance = wheeler_inductance(geometry)
-
-    # rskin || lskin adds skin_tm2 + skin_tm1 at the skin frequency and takes SKIN_DRIFT of the inductance there
-    corner = (skin_tm2 + skin_tm1) / (2 * math.pi * SKIN_DRIFT * inductance)
-    ratio = (SKIN_FREQUENCY / corner) ** 2
-    rskin0 = (skin_tm2 + skin_tm1) * (1 + ratio) / ratio
-    lskin = rskin0 / (2 * math.pi * corner)
+    sections = skin_sections(geometry, rsh_tm1, rsh_tm2)
 
     radius = math.sqrt(OCTAGON_AREA / math.pi) * geometry.outer_diameter * 1e-6
     facing = OCTAGON_PERIMETER * (n - 1) * (geometry.d + geometry.w + (n - 1) * (geometry.w + geometry.s + PITCH_EXTRA))
@@ -373,12 +423,10 @@ def pi_model(geometry, rsh_tm1=RSH_TM1, rsh_tm2=RSH_TM2, temperature=T0, cox=1.0
         geometry=geometry,
         temperature=temperature,
         inductance=inductance,
-        lmain=inductance - lskin,
-        lskin=lskin,
+        lmain=inductance - sum(section.inductance for section in sections),
         rdc0=rdc0,
         tc_dc=(r_tm2 * TC_TM2 + r_tm1 * TC_TM1) / rdc0,
-        rskin0=rskin0,
-        tc_skin=(skin_tm2 * TC_TM2 + skin_tm1 * TC_TM1) / (skin_tm2 + skin_tm1),
+        sections=sections,
         cox=cox * oxide_capacitance(geometry).per_port,
         csub=2 * radius * EPS_SI * EPS0,
         rsub=RHO_SUBSTRATE / (2 * radius),
@@ -795,18 +843,25 @@ MODEL_TEMPLATE = """\
 .param rtm2={rsh_tm2*tm2len/w}
 .param rtm1={rsh_tm1*tm1len/w}
 .param rvia={(turns > 1) ? (2*turns*{{ r_topvia2 }}/(columns*columns)) : 0}
-.param ratio2={ {{ thick_tm2 }}/sqrt(rsh_tm2*{{ thick_tm2 }}/({{ pi }}*{{ frequency }}*{{ mu0 }}))}
-.param ratio1={ {{ thick_tm1 }}/sqrt(rsh_tm1*{{ thick_tm1 }}/({{ pi }}*{{ frequency }}*{{ mu0 }}))}
-.param skin2={(ratio2/(2*(1 - exp(-ratio2/2))) - 1)*rtm2}
-.param skin1={(ratio1/(2*(1 - exp(-ratio1/2))) - 1)*rtm1}
 .param rdc={rtm2 + rtm1 + rvia}
-.param corner={(skin2 + skin1)/(2*{{ pi }}*{{ drift }}*lwheeler)}
-.param cornerratio={({{ frequency }}/corner)*({{ frequency }}/corner)}
-.param rskin={(skin2 + skin1)*(1 + cornerratio)/cornerratio}
 .param tcdc={(rtm2*{{ tc_tm2 }} + rtm1*{{ tc_tm1 }})/rdc}
-.param tcskin={(skin2*{{ tc_tm2 }} + skin1*{{ tc_tm1 }})/(skin2 + skin1)}
-.param lskin={rskin/(2*{{ pi }}*corner)}
-.param lmain={lwheeler - lskin}
+
+* skin ladder, sections a on the winding and b on the TopMetal1, or each on half the TopMetal2 of a single turn
+.param offset={min(max((w*1e6 - {{ width_centre }})/{{ width_span }}, -1), 1)}
+.param lengtha={(turns > 1) ? tm2len : tm2len/2}
+.param lengthb={(turns > 1) ? tm1len : tm2len/2}
+.param rsha={rsh_tm2}
+.param rshb={(turns > 1) ? rsh_tm1 : rsh_tm2}
+.param typicala={{ rsh_tm2 }}
+.param typicalb={(turns > 1) ? {{ rsh_tm1 }} : {{ rsh_tm2 }}}
+.param tcb={(turns > 1) ? {{ tc_tm1 }} : {{ tc_tm2 }}}
+{% for section in sections %}
+.param weight{{ section.name }}={ {{ section.weight }} }
+.param corner{{ section.name }}={ {{ section.corner }} }
+.param r{{ section.name }}={weight{{ section.name }}*rsh{{ section.side }}*length{{ section.side }}/w}
+.param l{{ section.name }}={weight{{ section.name }}*typical{{ section.side }}*length{{ section.side }}/w/(2*{{ pi }}*corner{{ section.name }})}
+{% endfor %}
+.param lmain={lwheeler{% for section in sections %} - l{{ section.name }}{% endfor %}}
 
 * shunt branches, per port
 .param coxport={(({{ c_area_tm2 }}*w + 2*{{ c_edge_tm2 }}/turns)*tm2len + ({{ c_area_tm1 }}*w + 2*{{ c_edge_tm1 }})*tm1len)/2}
@@ -817,8 +872,10 @@ MODEL_TEMPLATE = """\
 
 Lmain p n1 {lmain}
 Rdc n1 n2 spiral_dc r={rdc}
-Lskin n2 m {lskin}
-Rskin n2 m spiral_skin r={rskin}
+{% for section in sections %}
+R{{ section.name }} {{ section.start }} {{ section.end }} spiral_{{ section.side }} r={r{{ section.name }}}
+L{{ section.name }} {{ section.start }} {{ section.end }} {l{{ section.name }}}
+{% endfor %}
 Cp p m {cp}
 Coxa p sa {cox*coxport}
 Csuba sa sub {csub}
@@ -827,9 +884,32 @@ Coxb m sb {cox*coxport}
 Csubb sb sub {csub}
 Rsubb sb sub {rsub}
 .model spiral_dc r tc1={tcdc} tnom={{ t0 }}
-.model spiral_skin r tc1={tcskin} tnom={{ t0 }}
+.model spiral_a r tc1={{ tc_tm2 }} tnom={{ t0 }}
+.model spiral_b r tc1={tcb} tnom={{ t0 }}
 .ends inductor
 """
+
+
+def _polynomial(c0, c1, c2):
+    def term(value, power):
+        return f" {'-' if value < 0 else '+'} {abs(value)!r}{power}"
+    return f"({c0!r}{term(c1, '*offset')}{term(c2, '*offset*offset')})"
+
+
+def _ladder_sections():
+    """Weight and corner expressions of the model's four skin sections, with their nodes."""
+    sections = []
+    nodes = ["n2", "n3", "n4", "n5", "m"]
+    for side, strip in (("a", "tm2"), ("b", "tm1")):
+        for index in range(2):
+            many, one = SKIN_LADDER[strip][index], SKIN_LADDER["tm2_alone"][index]
+            sections.append({
+                "name": f"{side}{index + 1}", "side": side,
+                "weight": f"(turns > 1) ? {_polynomial(*many[:3])} : {_polynomial(*one[:3])}",
+                "corner": f"1e9*exp((turns > 1) ? {_polynomial(*many[3:])} : {_polynomial(*one[3:])})",
+                "start": nodes[len(sections)], "end": nodes[len(sections) + 1],
+            })
+    return sections
 
 
 def model_text():
@@ -837,11 +917,11 @@ def model_text():
     constants = {
         "rsh_tm1": RSH_TM1, "rsh_tm2": RSH_TM2, "pitch_extra": PITCH_EXTRA * 1e-6, "octagon_perimeter": OCTAGON_PERIMETER,
         "lead": LEAD * 1e-6, "two_grid": 2 * GRID * 1e-6, "via_slack": VIA_SLACK, "via_pitch": VIA_PITCH,
-        "drift": SKIN_DRIFT, "mu0": MU0, "r_topvia2": R_TOPVIA2, "thick_tm1": THICK_TM1, "thick_tm2": THICK_TM2, "pi": math.pi,
-        "frequency": SKIN_FREQUENCY, "tc_tm1": TC_TM1, "tc_tm2": TC_TM2, "c_area_tm2": C_AREA_TM2,
-        "c_edge_tm2": C_EDGE_TM2, "c_area_tm1": C_AREA_TM1, "c_edge_tm1": C_EDGE_TM1, "octagon_area": OCTAGON_AREA,
-        "eps_si": EPS_SI, "eps0": EPS0, "rho_substrate": RHO_SUBSTRATE, "c_tm2_tm1": C_TM2_TM1,
-        "c_side_tm2": C_SIDE_TM2, "side_offset_tm2": SIDE_OFFSET_TM2, "t0": T0,
+        "mu0": MU0, "r_topvia2": R_TOPVIA2, "pi": math.pi, "tc_tm1": TC_TM1, "tc_tm2": TC_TM2,
+        "c_area_tm2": C_AREA_TM2, "c_edge_tm2": C_EDGE_TM2, "c_area_tm1": C_AREA_TM1, "c_edge_tm1": C_EDGE_TM1,
+        "octagon_area": OCTAGON_AREA, "eps_si": EPS_SI, "eps0": EPS0, "rho_substrate": RHO_SUBSTRATE,
+        "c_tm2_tm1": C_TM2_TM1, "c_side_tm2": C_SIDE_TM2, "side_offset_tm2": SIDE_OFFSET_TM2, "t0": T0,
+        "width_centre": sum(FIT_WIDTH) / 2, "width_span": (FIT_WIDTH[1] - FIT_WIDTH[0]) / 2,
     }
     values = {name: repr(float(value)) for name, value in constants.items()}
     for index, name in enumerate(("k1", "k2")):
@@ -850,7 +930,8 @@ def model_text():
         for turns in sorted(FIT_TURNS, reverse=True)[1:]:
             choice = f"(turns == {turns}) ? {WHEELER[turns][index]!r} : ({choice})"
         values[name] = choice
-    environment = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    values["sections"] = _ladder_sections()
+    environment = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True, trim_blocks=True)
     return environment.from_string(MODEL_TEMPLATE).render(values)
 
 

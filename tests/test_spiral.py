@@ -5,7 +5,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from bucsize import ngspice, spiral
+from bucsize import filament, ngspice, spiral
 from bucsize.ngspice import ROOT
 
 CASES = spiral.instances((ROOT / "tests/cases/spiral_instances.spice").read_text())
@@ -129,13 +129,13 @@ def test_model_inductance_against_greenhouse_sum(drawings, case):
 
 
 @pytest.mark.parametrize("case", ["XLone", "XLref", "XLthree"])
-def test_series_inductance_falls_by_the_skin_drift(case):
+def test_series_inductance_flat_to_skin_frequency(case):
     model = spiral.pi_model(CASES[case])
-    inductance = [model.series_impedance(frequency).imag / (2 * math.pi * frequency) for frequency in (1e3, 0.1e9, 4e9)]
-    assert inductance[0] == pytest.approx(model.inductance, rel=1e-6)
-    assert inductance[1] / inductance[0] - 1 > -0.001
-    assert inductance[2] / inductance[0] - 1 == pytest.approx(-spiral.SKIN_DRIFT, rel=1e-6)
-    assert spiral.SKIN_DRIFT < 0.02
+    assert model.series_inductance(1e3) == pytest.approx(model.inductance, rel=1e-6)
+    assert model.series_inductance(0.1e9) / model.inductance - 1 > -0.001
+    low = model.series_inductance(0.1e9)
+    for frequency in (1e9, 2e9, 3e9, spiral.SKIN_FREQUENCY):
+        assert abs(model.series_inductance(frequency) / low - 1) < 0.02, frequency
 
 
 # drawn geometry
@@ -292,14 +292,72 @@ def two_sided(rsh, thickness, frequency):
     return thickness / (2 * depth * (1 - math.exp(-thickness / (2 * depth))))
 
 
-@pytest.mark.parametrize("case", ["XLref", "XLone", "XLthree"])
-def test_series_resistance_at_skin_frequency_is_two_sided(case):
+def simulated_series_resistance(geometry, frequency):
+    """Series resistance of the simulated model: the admittance at p, m and sub grounded, less Cp and the shunt."""
+    lines = ["X1 p 0 0 inductor {parameters}", "V1 p 0 dc 0 ac 1"]
+    figures = simulate(geometry, lines, ac_run(frequency))
+    model = spiral.pi_model(geometry)
+    through = complex(figures["yr"], figures["yi"]) - model.shunt_admittance(frequency)
+    return (1 / (through - 2j * math.pi * frequency * model.cp)).real
+
+
+@pytest.mark.parametrize("frequency", [2e9, 4e9, 8e9])
+def test_simulated_series_resistance_against_skin_table(frequency):
+    table = filament.read_table()
+    solve = filament.table_resistance(REFERENCE, frequency, table)
+    simulated = simulated_series_resistance(REFERENCE, frequency)
+    assert simulated == pytest.approx(spiral.pi_model(REFERENCE).series_impedance(frequency).real, rel=1e-6)
+    filament.series_agreement(solve, simulated)
+
+    tm2 = 0.011 * REFERENCE.tm2_length / REFERENCE.w * two_sided(0.011, 3e-6, frequency)
+    tm1 = 0.018 * REFERENCE.tm1_length / REFERENCE.w * two_sided(0.018, 2e-6, frequency)
+    vias = REFERENCE.via_arrays * 1.1 / REFERENCE.via_columns ** 2
+    with pytest.raises(filament.FilamentError, match="differs from the solve"):
+        filament.series_agreement(solve, tm2 + tm1 + vias)
+
+
+@pytest.mark.parametrize("case", ["XLone", "XLthree"])
+def test_other_turn_counts_follow_the_skin_table(case):
     geometry = CASES[case]
-    tm2 = 0.011 * geometry.tm2_length / geometry.w * two_sided(0.011, 3e-6, 4e9)
-    tm1 = 0.018 * geometry.tm1_length / geometry.w * two_sided(0.018, 2e-6, 4e9)
-    vias = geometry.via_arrays * 1.1 / geometry.via_columns ** 2
-    assert spiral.pi_model(geometry).rs_skin == pytest.approx(tm2 + tm1 + vias, rel=1e-9)
-    assert two_sided(0.011, 3e-6, 4e9) == pytest.approx(1.607, abs=0.001)
+    table = filament.read_table()
+    for frequency in (2e9, 4e9, 8e9):
+        filament.series_agreement(filament.table_resistance(geometry, frequency, table),
+                                  spiral.pi_model(geometry).series_impedance(frequency).real)
+
+
+def test_skin_sections_of_one_and_two_turns():
+    several = spiral.skin_sections(REFERENCE)
+    assert [section.tc for section in several] == [spiral.TC_TM2] * 2 + [spiral.TC_TM1] * 2
+    single = spiral.skin_sections(CASES["XLone"])
+    assert [section.tc for section in single] == [spiral.TC_TM2] * 4
+    assert single[:2] == single[2:]
+    resistance = spiral.RSH_TM2 * CASES["XLone"].tm2_length / CASES["XLone"].w
+    ladder = sum(section.resistance for section in single)
+    assert ladder == pytest.approx(resistance * sum(weight for weight, _ in
+                                                    spiral.ladder_branches(spiral.SKIN_LADDER["tm2_alone"], 8.0)))
+
+
+def test_skin_ladder_beyond_fitted_widths_takes_the_edge():
+    for inside, outside in ((8.0, 6.0), (12.0, 14.0)):
+        assert spiral.ladder_branches(spiral.SKIN_LADDER["tm2"], outside) == spiral.ladder_branches(
+            spiral.SKIN_LADDER["tm2"], inside)
+    narrow = spiral.pi_model(spiral.Geometry(2, 2.1, 160, 2))
+    assert all(section.resistance > 0 and section.inductance > 0 for section in narrow.sections)
+    assert narrow.lmain > 0
+
+
+def test_skin_sections_keep_their_inductance_at_every_corner():
+    typical = spiral.skin_sections(REFERENCE)
+    for name in ("ss", "ff"):
+        params = CORNERS[name]["params"]
+        corner = spiral.skin_sections(REFERENCE, params["rsh_tm1"], params["rsh_tm2"])
+        for first, second in zip(typical, corner):
+            assert second.inductance == pytest.approx(first.inductance, rel=1e-12)
+            if first.tc == spiral.TC_TM2:
+                scale = params["rsh_tm2"] / spiral.RSH_TM2
+            else:
+                scale = params["rsh_tm1"] / spiral.RSH_TM1
+            assert second.resistance == pytest.approx(first.resistance * scale, rel=1e-12)
 
 
 def test_rs_follows_corner_and_temperature():
@@ -307,8 +365,19 @@ def test_rs_follows_corner_and_temperature():
     at_27 = spiral.pi_model(REFERENCE, temperature=27)
     at_85 = spiral.pi_model(REFERENCE, temperature=85)
     assert at_85.rs_dc / at_27.rs_dc == pytest.approx(1 + at_27.tc_dc * 58)
-    assert spiral.TC_TM1 <= at_27.tc_skin <= spiral.TC_TM2
+    assert at_85.rs_skin > at_27.rs_skin
     assert at_27.tc_dc < spiral.TC_TM1
+
+
+@pytest.mark.parametrize("name", ["ss", "ff"])
+def test_simulated_ladder_follows_corner_and_temperature(name):
+    lines = ["X1 p 0 0 inductor {parameters}", "V1 p 0 dc 0 ac 1"]
+    for frequency in (2e9, 8e9):
+        figures = simulate(REFERENCE, lines, ac_run(frequency), after=corner_param(name),
+                           temperature=CORNERS[name]["temp"])
+        expected = model_at(name).admittance(frequency)[0, 0]
+        assert figures["yr"] == pytest.approx(expected.real, rel=1e-8)
+        assert figures["yi"] == pytest.approx(expected.imag, rel=1e-8)
 
 
 def test_oxide_capacitance_from_low_frequency_admittance():
