@@ -139,6 +139,27 @@ On uwb_driver the check prints the lines below, and s2 comes nearest to its boun
 | n6 | 40.45 | 62.06 | L6, 3.103 nH |
 | s2 | 135.18 | 150.82 | L3, 7.541 nH |
 
+## Spiral check
+
+The kit's LVS deck compares the width, spacing and diameter of a spiral within 5 % and never its number of turns, so a spiral drawn with a turn more than its instance would pass LVS while `models/spiral.spice` simulates the planned one. `layout/spiral_check.py` runs in the gds rule of the Makefile after the trunk check. It measures every drawn spiral from its top metal and compares it with the parameters of its instance in the schematic, which are the parameters the model takes. The turns must be equal, and the width, spacing and inner diameter must lie less than one grid step (0.01 um) from the schematic's values. A whole step off fails.
+
+A spiral is an instance whose cell holds an IND marker. The check turns it so that its lead pins point down and crosses it with a horizontal line level with the middle of its outer right flat, inside the bounding box of the marker. Each turn crosses that line once on either side of the axis, so the number of crossings on one side is the number of turns, and both sides must agree. Every crossing is a strip width, and the gap between the two innermost crossings is the inner diameter. The gap between neighbouring crossings, less 0.01 um, is the spacing, because inductor2 draws each turn's sides one grid step further out than w + s. A second line, level with the pins, measures the widths of both leads. A spiral of one turn has no gap between turns, and its spacing is the gap between its leads, which the PCell draws s apart. Where strips or gaps differ, the one furthest from the schematic's value is reported. The line across the winding takes the TopMetal2 of the whole top cell, so metal of another cell inside the marker counts as part of the spiral. Neither the cell name nor the parameter text that the PCell writes for LVS is read.
+
+Spirals are matched to instances by placement. The routing file lists each TopMetal1 piece that the generator draws from a lead's pin to the marker under the name of its device, and a spiral belongs to the device whose pieces touch its pins. Such a piece must be drawn in the top cell. A spiral that no instance of the schematic claims, or that two claim, an instance without a spiral, a missing or unreadable GDS, routing file or schematic, and a spiral line without its w, s, d and nr_r all fail the check. A failure names the spiral and the quantity, with the drawn and the schematic's value (`L6 turns: drawn 3, netlist 2`).
+
+With `python3 layout/spiral_check.py --gds build/gds/CELL.gds --cell CELL --netlist cells/CELL.spice` on the layouts in `build/gds`, both cells pass in about 1 s each on one core. Every spiral measures as its instance, with w = 8 um and s = 2.1 um throughout.
+
+| Cell | Spiral | Turns | Inner diameter (um) |
+|---|---|---|---|
+| pa_stage | Lp | 2 | 161.79 |
+| pa_stage | Ls | 2 | 218.3 |
+| uwb_driver | L1 | 2 | 136.39 |
+| uwb_driver | L3 | 4 | 226.75 |
+| uwb_driver | L4 | 4 | 214.79 |
+| uwb_driver | L6 | 3 | 166.86 |
+| uwb_driver | Lp | 2 | 161.79 |
+| uwb_driver | Ls | 2 | 218.3 |
+
 ## Checks of the layout
 
 The figures above come from `make gds pex` against the schematic with Cp 14.54 um, Cg4 11.49 um and Rg4 7.47 um long. `signoff run signoff/uwb_driver.toml --only drc,lvs,pex` then passes the drc item of pa_stage, which runs the kit's KLayout deck without the density and antenna rules, its lvs item, for which the kit's KLayout deck extracts the cell because of its spirals, and its pex item. The kit's `run_drc.py` with its main and extra rule sets and `--no_density` also finds no violation. Run with density alone it fails on every metal, Activ and GatPoly, because the cell has no fill yet.
@@ -156,3 +177,48 @@ with KLAYOUT_PATH set to the kit's klayout folder and TMPDIR set to a folder of 
     python3 layout/trunk_check.py --gds build/gds/pa_stage.gds --cell pa_stage --netlist cells/pa_stage.spice
 
 A failed build or a failed trunk check removes the GDS, so a stale layout is never signed off.
+
+## Spiral coupling
+
+The own extraction holds no mutual inductance, because signoff accepts only kit devices, resistors and capacitors in it, so the spirals must stand far enough apart that their coupling can be left out. `layout/coupling_check.py` holds the coupling factor k = M / sqrt(L1 L2) of every two spirals of a cell to 0.02 in magnitude. It runs in the gds rule of the Makefile after the trunk check, and a failure removes the layout and its routing file as the trunk check does.
+
+For each spiral the check takes the TopMetal2 winding and the TopMetal1 leads and underpasses that the PCell drew, moved and turned as the instance is placed, and follows their centre line from pin LB to pin LA as the Greenhouse comparison of the spiral model does (`spiral.centre_line`). L1 and L2 are the Greenhouse sums over the two centre lines (`spiral.greenhouse`), and M is the sum of `spiral.mutual_inductance` over every segment of one spiral with every segment of the other. Both centre lines run from the minus to the plus lead, so k has the sign that a K element between the spirals' series inductors needs, with the dots at the plus terminals. Two spirals side by side with the same sense of winding couple negatively.
+
+Spirals are named by placement, as in the spiral check. A spiral belongs to the device whose generator metal, as the routing file lists it, touches the spiral's pins, and that metal must be drawn in the top cell. A missing or unreadable GDS, routing file or schematic, a schematic without spirals, a spiral that no device or two devices claim, a device placed twice or not at all, drawn metal that does not run as one strip of the schematic's width from LB to LA, and a sum whose integrals do not converge all fail the check. It does not cover the coupling of a spiral to routing or to other devices, or the capacitance between spirals.
+
+The check prints one line for each pair, with k, M, the two Greenhouse sums and the verdict. `python3 layout/coupling_check.py --gds build/gds/uwb_driver.gds --cell uwb_driver --netlist cells/uwb_driver.spice` on the layout built from commit 612b995 passes and gives the figures below, the same as on the layout of commit 3dfac0f. The other eight pairs lie under 0.0015 in magnitude. pa_stage gives the same figure for Lp and Ls, since the main stage keeps its floorplan. The check takes about 7 s on uwb_driver and 1.2 s on pa_stage on one core.
+
+| Spirals | k | M (pH) |
+|---|---|---|
+| L3, L6 | -0.0140 | -67.10 |
+| Lp, Ls | -0.0086 | -14.74 |
+| L4, Lp | +0.0072 | +22.78 |
+| L1, L4 | +0.0053 | +15.35 |
+| L1, L3 | +0.0042 | +12.42 |
+| L4, L6 | -0.0039 | -18.04 |
+| L3, L4 | -0.0034 | -24.64 |
+
+### Sensitivity run
+
+`scripts/coupling_sensitivity.py` runs the sp bench on the extraction outside signoff, at each corner once without and once with a K element for every pair of spirals at the k of the check. Each run has its own folder and a .spiceinit that holds the kit's lines and one thread. The deck is assembled as signoff assembles its own: the corner's .lib lines for MOS, resistors, capacitors, HBT and diodes as the locked limits file names them, the bond-pad library, seed 1, the corner's temperature, vdd, rsh_tm1 and rsh_tm2, the spiral model and the extraction, then the bench, and the corner's parameters once more at the end because ngspice keeps the last .param of a name. With `--signoff` the uncoupled runs are held to signoff's runs of the same corner on the same extraction, and at tt and ss they print the same figures to the last digit.
+
+ngspice's K element joins inductors by their flattened names (`l.xdut.xl3.lmain`), so it couples the Lmain inductors of two spiral instances. The rest of the model's series inductance sits in the skin branch, shunted by resistance, so the K value is raised until the mutual inductance is k times the geometric mean of the two Wheeler inductances, which the series branch sums to at low frequency. Lmain is read from ngspice at each corner. The script also shows that the elements act. With K elements at k = 0 on every pair, every figure at the first corner is the uncoupled one within 1 ppm (the extra elements reorder the solver's sums, which moves the tenth digit), and k = -0.3 on L3 and L6 alone lowers the least K at tt from 9.362 to 3.105. A misnamed inductor makes ngspice report a fatal error and still exit with 0, so the script fails any run whose log holds an error.
+
+The tables below come from `python3 scripts/coupling_sensitivity.py --work DIR --signoff build/signoff/uwb_driver/spec/sp --corners tt ss ff`, with `--pair` for the single pairs, on commit 612b995 (the spiral loss taken from the filament table) after `make gds pex` and `signoff run`. The uncoupled runs print signoff's figures at every corner to the last digit. The whole run takes about 8 s on one core. ff is run beside the two corners of the sensitivity study because the least K of the driver stands there.
+
+| Figure | tt without | tt with | ss without | ss with | ff without | ff with |
+|---|---|---|---|---|---|---|
+| S21 at 4.0 GHz (dB) | 16.759 | 17.062 | 13.353 | 13.624 | 19.820 | 20.161 |
+| S21 least, 3.1 to 4.8 GHz (dB) | 16.744 | 17.049 | 13.350 | 13.623 | 19.785 | 20.124 |
+| S11 greatest, 3.1 to 4.8 GHz (dB) | -12.782 | -12.816 | -11.096 | -11.201 | -13.237 | -13.082 |
+| K least, 1 to 12 GHz | 9.362 | 6.684 | 21.045 | 15.217 | 3.777 | 2.585 |
+
+The coupling raises S21 by 0.27 to 0.34 dB, moves S11 by at most 0.16 dB and lowers the least stability factor by about 30 %, to 2.585 at ff. Every figure stays inside its row of the specification. Of the rise in S21, L3 and L6 give about half, and most of the fall in K comes from L4 and Lp, which couple the second stage's load to the main stage's supply feed.
+
+| Pair coupled alone | S21 at 4.0 GHz, tt (dB) | K least, tt | S21 at 4.0 GHz, ss (dB) | K least, ss |
+|---|---|---|---|---|
+| none | 16.759 | 9.362 | 13.353 | 21.045 |
+| L3, L6 | 16.899 | 8.852 | 13.496 | 20.074 |
+| L4, Lp | 16.850 | 7.301 | 13.421 | 16.325 |
+| Lp, Ls | 16.772 | 9.353 | 13.365 | 21.034 |
+| every pair | 17.062 | 6.684 | 13.624 | 15.217 |

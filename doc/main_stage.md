@@ -43,21 +43,21 @@ Lp          1.452 nH  inductor2 w 8 um, s 2.1 um, d 161.79 um, 2 turns, Wheeler 
 Co + Cp     549.1 fF  Co 104.0 fF of M4 at the bias point, 46.7 fF of the spirals and 55.0 fF of wiring at d4
 Cp          343.4 fF  cap_cmim 15.08 um square, 343.5 fF
 Ls          2.049 nH  inductor2 w 8 um, s 2.1 um, d 218.3 um, 2 turns, Wheeler 2.049 nH
-Cs          772.6 fF  cap_cmim 22.62 um square, 771.1 fF, for the reactance of the drawn Ls
+Cs          772.6 fF  cap_cmim 22.59 um square, 769.1 fF, for the reactance of the drawn Ls
 Cg4           200 fF  cap_cmim 11.49 um square, 199.9 fF
 Rg4        2.00 kohm  rppd w 1.00 um, l 7.47 um
 M3, M4       7.80 mA  sg13_lv_nmos w 160 um, l 0.13 um, ng 80, vg3 0.705 V at tt
-cascode settling at ss after an ideal vcasc step: g4 at 90 % in 1.84 ns, output envelope within 1 dB in 1.75 ns
+cascode settling at ss after an ideal vcasc step: g4 at 90 % in 1.84 ns, output envelope within 1 dB in 2.00 ns
 Cg4 sweep at 1.1 V peak at g3 (peak vds of M3 or M4, gate voltage of M4 and of M3 at ff, gain from g3 to rf_out at ss):
-     100 fF  1.355 V  0.887 V  1.770 V    3.45 dB
-     150 fF  1.319 V  0.914 V  1.770 V    3.59 dB
-     200 fF  1.313 V  0.934 V  1.770 V    3.68 dB
-     250 fF  1.406 V  0.951 V  1.770 V    3.75 dB
-     300 fF  1.483 V  0.964 V  1.770 V    3.80 dB
-     400 fF  1.599 V  1.035 V  1.770 V    3.87 dB
-     500 fF  1.686 V  1.128 V  1.770 V    3.91 dB
-     700 fF  1.802 V  1.251 V  1.770 V    3.97 dB
-    1000 fF  1.905 V  1.360 V  1.770 V    4.01 dB
+     100 fF  1.355 V  0.886 V  1.770 V    3.59 dB
+     150 fF  1.319 V  0.913 V  1.770 V    3.73 dB
+     200 fF  1.318 V  0.934 V  1.770 V    3.82 dB
+     250 fF  1.412 V  0.951 V  1.770 V    3.89 dB
+     300 fF  1.489 V  0.964 V  1.770 V    3.94 dB
+     400 fF  1.607 V  1.043 V  1.770 V    4.01 dB
+     500 fF  1.693 V  1.136 V  1.770 V    4.05 dB
+     700 fF  1.811 V  1.261 V  1.770 V    4.11 dB
+    1000 fF  1.914 V  1.371 V  1.770 V    4.15 dB
 ```
 
 The architecture prints Co + Cp as 549.0 fF. The equation gives 549.08 fF, which the table rounds to 549.1 fF. The peak drain-source voltage is least near 150 to 200 fF, because a smaller Cg4 lets the gate of M4 follow the drain so far that M3 takes the larger share. At 1.1 V the gate of M3 reaches 1.77 V at ff, above its 1.65 V rating, whatever Cg4 is (listed as `miss:review:gate_stress`). The gain is that of the stage alone from an ideal source at g3 into 50 ohm, without the driver's input network.

@@ -71,7 +71,7 @@ C6        103.9 fF  cap_cmim 8.27 um square
 Cc3      8299.3 fF  cap_cmim 74.33 um square
 Cg4       199.9 fF  cap_cmim 11.49 um square
 Cp        343.5 fF  cap_cmim 15.08 um square
-Cs        771.1 fF  cap_cmim 22.62 um square
+Cs        769.1 fF  cap_cmim 22.59 um square
 Cdec     1999.8 fF  cap_cmim 36.46 um square
 Rf      0.258 kohm  rppd w 2.00 um, l 1.72 um
 Rg1     5.000 kohm  rppd w 1.00 um, l 19.08 um
@@ -91,23 +91,23 @@ MKA        0.15 um  sg13_lv_nmos l 10 um, ng 1
 
 ## Results on the schematic
 
-`signoff sim signoff/uwb_driver.toml sp supply --schematic --samples 0` on the tree of the commit that lays out the whole driver (the schematic columns), and the same command without `--schematic` on its extraction:
+`signoff sim signoff/uwb_driver.toml sp --schematic --samples 0` and the same for supply (the schematic columns), and `signoff run signoff/uwb_driver.toml` on the extraction (the extracted columns), both on commit 612b995, whose spirals take their loss from the filament table:
 
 | Row | Limit | tt | ss | ff | tt extracted | ss extracted | ff extracted |
 |---|---|---|---|---|---|---|---|
-| s21_4g | at least 12 dB | 17.62 dB | 14.59 dB | 20.14 dB | 16.56 dB | 13.11 dB | 19.65 dB |
-| s21_band | at least 10 dB | 17.28 dB | 14.32 dB | 19.73 dB | 16.54 dB | 13.11 dB | 19.61 dB |
-| s11_band | at most -10 dB | -13.84 dB | -12.62 dB | -12.97 dB | -12.74 dB | -11.00 dB | -13.31 dB |
-| k_min | at least 1.001 | 8.19 | 18.24 | 3.17 | 11.66 | 27.24 | 4.28 |
-| delta_max | at most 0.999 | 0.468 | 0.459 | 0.532 | 0.483 | 0.478 | 0.541 |
+| s21_4g | at least 12 dB | 17.80 dB | 14.81 dB | 20.30 dB | 16.76 dB | 13.35 dB | 19.82 dB |
+| s21_band | at least 10 dB | 17.48 dB | 14.57 dB | 19.89 dB | 16.74 dB | 13.35 dB | 19.79 dB |
+| s11_band | at most -10 dB | -13.85 dB | -12.73 dB | -12.86 dB | -12.78 dB | -11.10 dB | -13.24 dB |
+| k_min | at least 1.001 | 6.83 | 14.64 | 2.89 | 9.36 | 21.04 | 3.78 |
+| delta_max | at most 0.999 | 0.469 | 0.460 | 0.532 | 0.484 | 0.478 | 0.541 |
 | idd_on at 1.2 V | at most 15 mA | 11.35 mA | 10.03 mA | 13.02 mA | 11.32 mA | 10.00 mA | 12.98 mA |
 | idd_off | at most 5 uA | 0.83 uA | 0.61 uA | 1.15 uA | 0.83 uA | 0.61 uA | 1.15 uA |
-| s22_band (stretch) | at most -10 dB | -3.25 dB | -3.31 dB | -3.42 dB | -2.88 dB | -3.06 dB | -2.85 dB |
-| gd_var (stretch) | at most 42 ps | 54.6 ps | 50.4 ps | 56.8 ps | 47.5 ps | 41.1 ps | 53.3 ps |
+| s22_band (stretch) | at most -10 dB | -3.03 dB | -3.06 dB | -3.23 dB | -2.64 dB | -2.80 dB | -2.66 dB |
+| gd_var (stretch) | at most 42 ps | 54.7 ps | 50.6 ps | 56.9 ps | 48.1 ps | 41.8 ps | 53.6 ps |
 
-The extraction costs 1.1 to 1.5 dB of S21 and 1.6 dB of S11 at ss, where the least margins stand: 1.1 dB on s21_4g and 1.0 dB on s11_band.
+The extraction costs 1.0 to 1.5 dB of S21 and 1.6 dB of S11 at ss, where the least margins stand: 1.35 dB on s21_4g and 1.10 dB on s11_band. Against the closed-form skin loss of the first whole driver (commit 3dfac0f), the lower spiral loss raises S21 at ss by 0.24 dB on the extraction and lowers the least K at ff from 4.28 to 3.78.
 
-Over the 30 mismatch samples at tt on the extraction (`signoff run` on the same tree) the rows hold as well: s21_4g 16.21 dB at the least, s21_band 16.18 dB, s11_band -12.47 dB at the most, k_min 10.95, delta_max 0.485, idd_on 12.12 mA and idd_off 0.85 uA.
+Over the 30 mismatch samples at tt on the extraction (the same `signoff run`) the rows hold as well: s21_4g 16.41 dB at the least, s21_band 16.39 dB, s11_band -12.51 dB at the most, k_min 8.78, delta_max 0.485, idd_on 12.12 mA and idd_off 0.85 uA.
 
 The two stretch rows are missed. S22 is set by the class-E load, which presents the switch to rf_out through Ls and Cs and is not matched to 50 ohm, so no tuning of the first stage moves it. On the schematic the group delay at tt falls from 248 ps at 3.1 GHz to 139 ps at 4.8 GHz, because the stagger search flattens the gain and not the delay, and on the extraction gd_var is met only at ss. Both rows are printed by sign-off and gate nothing.
 
@@ -117,9 +117,9 @@ The two stretch rows are missed. S22 is set by the class-E load, which presents 
 
 | Device | 3.1 GHz | 4.0 GHz | 4.8 GHz | Rating |
 |---|---|---|---|---|
-| XM2 drain-source | 1.582 V | 1.377 V | 1.603 V | 1.5 V |
-| XM4 drain-source | 1.439 V | 1.332 V | 1.209 V | 1.5 V |
-| XM3 gate-source | 1.752 V | 1.450 V | 1.133 V | 1.65 V |
+| XM2 drain-source | 1.583 V | 1.390 V | 1.595 V | 1.5 V |
+| XM4 drain-source | 1.446 V | 1.337 V | 1.203 V | 1.5 V |
+| XM3 gate-source | 1.748 V | 1.453 V | 1.129 V | 1.65 V |
 
 At 4.0 GHz every device stays inside its ratings. At the band edges XM2 exceeds 1.5 V and at 3.1 GHz the gate of XM3 exceeds 1.65 V, so the interstage is not yet sized for the worst band edge (`miss:review:band_edge_stress`, `miss:review:gate_stress`). The first carrier periods after an abrupt start peak higher than the settled table (about 1.56 V on XM2 and 1.74 V on the gate of XM3 at 4.0 GHz), which the wake and drive benches must judge.
 

@@ -1,6 +1,6 @@
 # Spiral model
 
-Every inductor of the driver is the kit PCell `inductor2` of library SG13_dev. It is an octagonal TopMetal2 winding with TopMetal1 leads and a TopMetal1 underpass at each crossing. The PDK ships no model for it, so the project simulates it with its own lumped pi model, the subcircuit `inductor` in `models/spiral.spice`. No field solver exists on this machine, so every value of the model comes from the equations below, from process numbers and from the project's own Greenhouse sums over the drawn spiral. `bucsize.spiral` holds the constants, computes the same element values in Python and writes the model file (`python3 -m bucsize.spiral`, or `--check` to compare the file with what it would write).
+Every inductor of the driver is the kit PCell `inductor2` of library SG13_dev. It is an octagonal TopMetal2 winding with TopMetal1 leads and a TopMetal1 underpass at each crossing. The PDK ships no model for it, so the project simulates it with its own lumped pi model, the subcircuit `inductor` in `models/spiral.spice`. No field solver exists on this machine, so every value of the model comes from the equations below, from process numbers, from the project's own Greenhouse sums over the drawn spiral and from its own filament solve of the spiral's strips. `bucsize.spiral` holds the constants, computes the same element values in Python and writes the model file (`python3 -m bucsize.spiral`, or `--check` to compare the file with what it would write).
 
 A schematic writes a spiral as the kit's xschem symbol does, with three nodes and no multiplier:
 
@@ -26,7 +26,7 @@ XLp vdd d4 vss inductor w=8u s=2.1u d=160u nr_r=2
 
 ## Circuit
 
-The series branch is the main inductor Lmain, the DC resistance Rdc and the skin branch Rskin in parallel with Lskin. Each port has an oxide capacitor (Coxa from p to sa, Coxb from m to sb), and each substrate node goes to sub through Csub in parallel with Rsub. Cp bridges p and m. Every shunt value is given per port. Cox, Csub and Cp per port are half of the whole-spiral value, and Rsub per port is twice the whole-spiral value.
+The series branch is the main inductor Lmain, the DC resistance Rdc and the skin ladder, four sections of a resistor in parallel with an inductor (Ra1 and La1 to Rb2 and Lb2). Each port has an oxide capacitor (Coxa from p to sa, Coxb from m to sb), and each substrate node goes to sub through Csub in parallel with Rsub. Cp bridges p and m. Every shunt value is given per port. Cox, Csub and Cp per port are half of the whole-spiral value, and Rsub per port is twice the whole-spiral value.
 
 ## Geometry
 
@@ -78,35 +78,73 @@ R_via = 2 n R_TV2 / columns^2
 Rdc   = R_tm2 + R_tm1 + R_via
 ```
 
-A top-metal spiral has no ground plane near either face of its strip, so the current flows under both faces. The skin factor of each layer, with thickness t and resistivity rsh t, is taken at the skin frequency of 4.0 GHz from the two-sided effective thickness:
+A top-metal spiral has no ground plane near either face of its strip, so the current flows under both faces and crowds towards both edges. The skin effect is modelled by a ladder of four sections in series with Lmain and Rdc, each a resistor in parallel with an inductor, which follows the project's filament solve of the strips (see the next section). At low frequency every section is shorted by its inductor, so the series branch is L and Rdc at DC. Above a section's corner frequency its resistor takes over and adds its resistance to the loss.
+
+Rdc and the section resistors are resistors with a model temperature coefficient and tnom = 27, so the simulator temperature acts on them. The coefficient of Rdc is the resistance-weighted mean of the TopMetal2 and TopMetal1 coefficients, and each section takes the coefficient of its own layer. The vias carry no coefficient, because the process specification gives none for TopVia2. The section inductances do not depend on the sheet resistance, so a section resistor moved by the corner or by the temperature moves the loss exactly as the solve would at that resistivity.
+
+## Skin loss
+
+`bucsize.filament` solves the current distribution in the cross-section of a strip, alone or beside a second strip that carries the same current in the same direction. Each strip is cut into 24 by 12 filaments, finer towards every face, with their partial self and mutual inductances per length and their resistances, and every filament of a strip sees the same voltage per length. The skin factor F of the solve is the strip's dissipated power over its DC value. The solver reproduces the internal impedance of a round wire (Bessel functions) within 1.1 % up to a radius of six skin depths. Doubling the mesh in both directions moves the factor at the table's corner of 12 GHz and w = 12 um by 0.26 % for tm2, 0.23 % for tm2_alone and 0.17 % for tm1 (`strip_solution` with twice the cells of `MESH`).
+
+The solve depends on frequency and resistivity only through their ratio, so a sheet resistance rsh gives the factor of the typical sheet resistance rsh_typ at the frequency f rsh_typ / rsh. The solve is therefore tabulated once, at the typical sheet resistances, in `models/spiral_skin.csv`. `python3 -m bucsize.filament --write` writes the table, and `--check` compares the committed table with a fresh solve (about 16 s). The table holds every width from 8 to 12 um in steps of 0.5 um, and 0.1 GHz and 0.5 to 12 GHz in steps of 0.5 GHz, for three strips:
+
+| Strip | Cross-section | Used for |
+|---|---|---|
+| tm2 | TopMetal2, beside a second strip 2.1 um away | winding of two or more turns |
+| tm2_alone | TopMetal2, alone | single turn, winding and leads |
+| tm1 | TopMetal1, beside a second strip 2.1 um away | leads and underpasses |
+
+`read_table` refuses a table with a missing, repeated or unreadable row, a width or frequency off the grid or a factor below 1, and the table refuses a width or frequency outside its range. Between grid points the factor is interpolated linearly in width and frequency.
+
+The table is taken at the least spacing of 2.1 um, where the neighbouring turn raises the loss most. At s = 3.0 um the model reads -0.9 %, +1.2 % and +1.5 % against a solve at that spacing at 2, 4 and 8 GHz (w 8 um, d 160 um, 2 turns, `strip_solution` with a spacing of 3.0 um). In a spiral of two turns the TopMetal1 leads lie side by side with opposite currents and the underpasses run alone, and in a spiral of three or more turns all TopMetal1 runs alone. The tm1 strip stands for all of them. Taken alone instead, it would lower the series resistance of the reference spiral (w 8 um, s 2.1 um, d 160 um, 2 turns) by 0.5 %, 0.8 % and 0.8 % at 2, 4 and 8 GHz (`strip_solution` without the neighbour).
+
+### Ladder
+
+Each strip has two sections k, each with a weight a_k and a corner frequency f_k at the typical sheet resistance. With R the DC resistance of the strip's length at the corner's sheet resistance and R_typ the same at the typical one,
 
 ```
-delta = sqrt(rsh t / (pi f mu0))
-F     = t / (2 delta (1 - exp(-t / (2 delta))))
-dR    = (F_tm2 - 1) R_tm2 + (F_tm1 - 1) R_tm1
+x_k   = (f / f_k)^2
+F     = 1 + a_1 x_1/(1 + x_1) + a_2 x_2/(1 + x_2)
+Rk    = a_k R
+Lk    = a_k R_typ / (2 pi f_k)
+Lmain = L - (sum of Lk over all four sections)
 ```
 
-At 4.0 GHz F is 1.607 for TopMetal2 and 1.367 for TopMetal1 at the typical sheet resistances. The one-sided form (t/delta)/(1 - exp(-t/delta)), which the model used before, gives 2.373 and 1.804.
+Because Rk/Lk, which is the section's corner frequency, scales with the sheet resistance, the ladder gives the factor of the typical ladder at f rsh_typ / rsh, as the solve does. The winding takes the two tm2 sections on R_tm2 and the TopMetal1 the two tm1 sections on R_tm1. A single turn has no TopMetal1, so each half of its TopMetal2 takes the two tm2_alone sections, which is the same ladder as one on the whole length.
 
-The skin branch is Rskin in parallel with Lskin, in series with Lmain and Rdc. It is arranged to move resistance, not inductance. At the skin frequency it adds exactly dR, and it takes the fraction SKIN_DRIFT = 1.5 % of L from the series inductance there:
+The weight and the corner are quadratics in u = (w - 10 um)/(2 um), which runs from -1 to 1 over the fitted widths:
 
 ```
-f_c   = dR / (2 pi SKIN_DRIFT L)
-x     = (f / f_c)^2                           at f = 4.0 GHz
-Rskin = dR (1 + x) / x
-Lskin = Rskin / (2 pi f_c)
-Lmain = L - Lskin
+a_k = a0 + a1 u + a2 u^2
+f_k = exp(c0 + c1 u + c2 u^2) GHz
 ```
 
-The series inductance is therefore L at DC and 0.985 L at 4.0 GHz, and the series resistance is Rdc at DC and F_tm2 R_tm2 + F_tm1 R_tm1 + R_via at 4.0 GHz. Any passive branch whose resistance rises by dR takes inductance with it, and one whose resistance follows the closed form from 4 to 8 GHz (a rise of 1.5 times) would take 3.3 % of the reference spiral's inductance by 4.0 GHz. The single branch with the drift held at 1.5 % puts its corner f_c at 7.8 GHz on the reference spiral, so its resistance rises faster than the closed form above 4.0 GHz (see the comparison below). The network holds in .op, .ac, .sp and .tran alike.
+| Strip | Section | a0 | a1 | a2 | c0 | c1 | c2 |
+|---|---|---|---|---|---|---|---|
+| tm2 | 1 | 0.7635 | 0.1028 | -0.0231 | 1.4246 | -0.0208 | -0.0137 |
+| tm2 | 2 | 20.0 | 0.0025 | 5.201 | 4.3192 | -0.0135 | 0.1105 |
+| tm2_alone | 1 | 0.4236 | 0.1032 | -0.0015 | 1.3313 | -0.0599 | 0.0531 |
+| tm2_alone | 2 | 2.196 | 0.6365 | 0.0335 | 3.0062 | 0.1889 | -0.0181 |
+| tm1 | 1 | 0.2558 | 0.0213 | 0.0028 | 0.9829 | -0.1957 | 0.0375 |
+| tm1 | 2 | 0.9331 | -0.0011 | 0.0205 | 2.6385 | -0.0931 | 0.0386 |
 
-Rdc and Rskin are resistors with a model temperature coefficient and tnom = 27, so the simulator temperature acts on them. The coefficient of Rdc is the resistance-weighted mean of the TopMetal2 and TopMetal1 coefficients, and that of Rskin the mean weighted by the two layers' parts of dR. The vias carry no coefficient, because the process specification gives none for TopVia2. The skin factors are computed from the corner's sheet resistance at T0 and are not recomputed at other temperatures.
+Beyond 8 to 12 um the ladder of the nearer edge width is used, and like the inductance it is not trusted there. The coefficients are the least-squares fit of the relative skin factor over the whole table, with the weights held to at most 20 and the corners to 0.5 to 100 GHz. `python3 -m bucsize.filament --fit` fits them again, prints them with the figures below, and fails when `SKIN_LADDER` in `bucsize.spiral` differs from the fit.
 
-## Skin loss against a filament solve
+The solve's own inductance falls with frequency as the current leaves the middle of the strip. A ladder fitted to the table alone, which follows it within 1 %, takes more than 3 % of the series inductance between 0.1 and 4 GHz from the spirals of the fitted range with the smallest diameter (`tests/test_filament.py`). The fit therefore takes tm1 alone first, and then holds each TopMetal2 ladder to a fall of the series inductance from 0.1 to 4 GHz of no more than 1.9 % on every geometry of the fitted range at the table's widths (826 geometries, on the grid of the Wheeler fit). The price is a TopMetal2 loss below the solve between 1 and 3 GHz, most at w = 12 um. The fit (`python3 -m bucsize.filament --fit`) gives:
 
-`bucsize.filament` solves the current distribution in the cross-section of one TopMetal2 strip beside its neighbouring turn, both carrying the same current in the same direction. Each strip is cut into 24 by 12 filaments, finer towards every face, with their partial self and mutual inductances per length and their resistances, and every filament of a strip sees the same voltage per length. The skin factor of the solve is the strip's dissipated power over its DC value. The solver reproduces the internal impedance of a round wire (Bessel functions) within 1.1 % up to a radius of six skin depths, and doubling the mesh moves its 8 GHz factor by 0.2 %.
+| Strip | Worst deviation of the ladder from the table |
+|---|---|
+| tm2 | -6.56 % at w 12 um, 1.5 GHz |
+| tm2_alone | -1.49 % at w 12 um, 2 GHz |
+| tm1 | -0.29 % at w 12 um, 1 GHz |
 
-For w = 8 um and s = 2.1 um (`tests/test_filament.py`):
+At w = 8 um the tm2 ladder lies within 2.5 % of the table at 2, 4 and 8 GHz, and at 4 GHz every ladder lies within 1 % of the table at every width. The worst fall of the series inductance from 0.1 to 4 GHz over the fitted range is 1.91 % (w 12 um, s 2.1 um, d 108.29 um, 2 turns).
+
+### Agreement with the solve
+
+On the reference spiral (w 8 um, s 2.1 um, d 160 um, 2 turns) the model's series resistance reads -1.88 % at 2 GHz, -0.13 % at 4 GHz and +0.00 % at 8 GHz against the one built from the table's factors of its strips (`python3 -m bucsize.filament --fit`). The tests hold the Python model and an ngspice .ac of `models/spiral.spice` within 5 % of the table at these three frequencies, and a fresh solve of both strips within 5 % at the ss corner (85 C) and at ff (-40 C, 2 and 4 GHz). The same comparison fails for a resistance built from the two-sided closed form at all three frequencies.
+
+For a single strip at w = 8 um and s = 2.1 um, the closed forms compare with the solve as follows (`tests/test_filament.py`):
 
 | Frequency | Filament solve | Two-sided closed form | One-sided closed form |
 |---|---|---|---|
@@ -114,7 +152,13 @@ For w = 8 um and s = 2.1 um (`tests/test_filament.py`):
 | 4 GHz | 1.362 | 1.607 (+18.0 %) | 2.373 (+74.2 %) |
 | 8 GHz | 1.722 | 1.907 (+10.8 %) | 3.100 (+80.1 %) |
 
-The two-sided form does not meet the 10 % agreement with the solve at any of the three frequencies, so the case is listed as a miss in `signoff/pending`. The exponential form tends to 1 + t/(4 delta) at low frequency and not to 1, so it reads high while the strip is only one or two skin depths thick. The exact solution of a sheet with current on both faces gives 1.026, 1.099 and 1.351, so the solve lies above it by the current crowding at the strip edges and the pull of the neighbouring turn. On the reference spiral (w 8 um, s 2.1 um, d 160 um, 2 turns) the model's series resistance against the one built from the filament factors of both layers is +1.6 % at 2 GHz, +15.8 % at 4 GHz and +40.5 % at 8 GHz. The model therefore over-states the spiral loss at the carrier and more so at its harmonics, which lowers simulated peak voltages and raises the stability factor.
+The two-sided form, which takes an effective thickness of 2 delta (1 - exp(-t/(2 delta))), tends to 1 + t/(4 delta) at low frequency and not to 1, so it reads high while the strip is only one or two skin depths thick. The exact solution of a sheet with current on both faces gives 1.026, 1.099 and 1.351, so the solve lies above it by the current crowding at the strip edges and the pull of the neighbouring turn. `skin_factor` and `one_sided_skin_factor` keep both closed forms for these comparisons, and the model uses neither.
+
+The fall of the series inductance from 0.1 to 4 GHz on the reference spiral is 1.42 % at tt and 0.79 % at ss, but 2.31 % at ff, where the lower sheet resistance moves the ladder's corners down (the closed-form model of commit 3dfac0f gave 2.2 % there). The 2 % of the plan is therefore met at tt and ss only, and the ff figure is listed as `miss:spiral:inductance_flat_ff`. At w = 12 um the series resistance of a whole spiral reads about 5.3 % under the solve at 2 GHz, just past the 5 % held at w = 8 um, which every spiral of the driver uses (`miss:spiral:wide_strip_loss`).
+
+### Effect on the driver
+
+The ladder lowers the series resistance of every spiral of `uwb_driver` at 4 GHz by 13.5 to 14.2 % against the two-sided closed form (XL3 8.75 to 7.50 ohm, XLp 3.21 to 2.77 ohm), and Q rises by 0.5 to 1.5. Re-sized through bucsize on commit 612b995, only Cs moves (22.62 to 22.59 um). On the extraction (`signoff run` on that commit) S21 at 4.0 GHz at ss rises from 13.11 to 13.35 dB, S11 over the band at ss moves from -11.00 to -11.10 dB, and the least K falls from 4.28 to 3.78 at ff. The stress table of `cells/uwb_driver.stress` at ff and -5 dBm changes by at most 0.014 V: XM2 1.583, 1.390 and 1.595 V at 3.1, 4.0 and 4.8 GHz (1.584, 1.376 and 1.604 V before), XM4 1.446, 1.337 and 1.203 V, and the gate of XM3 1.748, 1.453 and 1.129 V. No row moved enough to need a new tuning.
 
 ## Shunt branches
 
@@ -203,10 +247,10 @@ The drawn TopMetal2 and TopMetal1 centre lines agree with l_tm2 and l_tm1 within
 
 | Target | w, s | Turns | d | d_out | Wheeler L | Q at 4.0 GHz |
 |---|---|---|---|---|---|---|
-| 1.452 nH | 8 um, 2.1 um | 2 | 161.76 um | 197.98 um | 1.4520 nH | 10.3 |
-| 2.049 nH | 8 um, 2.1 um | 2 | 218.29 um | 254.51 um | 2.0490 nH | 10.6 |
+| 1.452 nH | 8 um, 2.1 um | 2 | 161.76 um | 197.98 um | 1.4520 nH | 11.8 |
+| 2.049 nH | 8 um, 2.1 um | 2 | 218.29 um | 254.51 um | 2.0490 nH | 12.2 |
 
-With w = 8 um three turns need at least d = 123.97 um, which already gives more than 2.049 nH, so two turns are the only fit for both targets. A wider strip raises Q because the series resistance falls faster than the footprint grows (w = 12 um gives Q = 13.7 at d = 170.31 um and at d = 228.94 um), at the cost of more oxide capacitance per port (54 fF and 68 fF against 40 fF and 51 fF). The closed-form skin factor holds no current crowding across the strip, so the gain in Q for wide strips is optimistic. The figures of this section and the next come from `bucsize.spiral` on the tree of the commit that added them.
+With w = 8 um three turns need at least d = 123.97 um, which already gives more than 2.049 nH, so two turns are the only fit for both targets. A wider strip raises Q because the series resistance falls faster than the footprint grows (w = 12 um gives Q = 14.7 at d = 170.31 um and 14.6 at d = 228.94 um), at the cost of more oxide capacitance per port (54 fF and 68 fF against 40 fF and 51 fF). At 4.0 GHz the skin ladder follows the filament solve within 1 % at every width, so the gain in Q is that of the solve. The figures of this section and the next come from `synthesize` and `pi_model` of `bucsize.spiral` on the tree of the commit that added them.
 
 ## Element values
 
@@ -215,19 +259,22 @@ Reference geometry w = 8 um, s = 2.1 um, d = 160 um, two turns:
 | Value | tt, 27 C | ss, 85 C | ff, -40 C |
 |---|---|---|---|
 | L (fitted Wheeler) | 1.434 nH | 1.434 nH | 1.434 nH |
-| Lmain | 1.330 nH | 1.308 nH | 1.352 nH |
-| Lskin | 104 pH | 125 pH | 82 pH |
-| Rskin | 5.11 ohm | 8.44 ohm | 2.58 ohm |
-| Series L at 4.0 GHz | 1.412 nH | 1.418 nH | 1.402 nH |
+| Lmain | 1.315 nH | 1.315 nH | 1.315 nH |
+| La1, La2, Lb1, Lb2 | 38.4, 74.6, 3.0, 2.5 pH | 38.4, 74.6, 3.0, 2.5 pH | 38.4, 74.6, 3.0, 2.5 pH |
+| Ra1, Ra2, Rb1, Rb2 | 1.01, 39.9, 0.063, 0.253 ohm | 1.62, 64.2, 0.089, 0.358 ohm | 0.513, 20.3, 0.039, 0.158 ohm |
+| Series L at 0.1 GHz | 1.434 nH | 1.434 nH | 1.434 nH |
+| Series L at 4.0 GHz | 1.413 nH | 1.422 nH | 1.400 nH |
 | Rs at DC | 2.12 ohm | 3.20 ohm | 1.25 ohm |
-| Rs at 4.0 GHz | 3.18 ohm | 4.23 ohm | 2.25 ohm |
+| Rs at 2.0 GHz | 2.35 ohm | 3.36 ohm | 1.55 ohm |
+| Rs at 4.0 GHz | 2.74 ohm | 3.72 ohm | 1.87 ohm |
+| Rs at 8.0 GHz | 3.37 ohm | 4.47 ohm | 2.49 ohm |
 | Cox per port | 39.9 fF | 39.9 fF | 39.9 fF |
 | Csub per port | 21.2 fF | 21.2 fF | 21.2 fF |
 | Rsub per port | 2.48 kohm | 2.48 kohm | 2.48 kohm |
 | Cp | 10.9 fF | 10.9 fF | 10.9 fF |
-| Q at 4.0 GHz | 10.2 | 7.8 | 14.0 |
+| Q at 4.0 GHz | 11.8 | 8.9 | 16.6 |
 
-The drift of the series inductance at ss and ff differs from 1.5 % because the simulator temperature moves Rskin away from the value that sets the corner.
+The series inductance falls by 1.42 % from 0.1 to 4.0 GHz at tt, 0.79 % at ss and 2.31 % at ff. The section resistors follow the corner and the temperature while their inductors do not, so the corner frequencies rise at ss and fall at ff, and at ff the fall of the inductance passes the 2 % that the fit holds at the typical corner.
 
 ## Python interface
 
@@ -242,8 +289,11 @@ Lengths are in um, inductance in H, resistance in ohm, capacitance in F and temp
 | `wheeler_inductance` | geometry | L with the fitted coefficients |
 | `wheeler_with` | geometry, K1, K2 | L with other coefficients |
 | `check_fit_range` | geometry | the geometry, or `SpiralError` outside the fitted range |
-| `skin_factor`, `one_sided_skin_factor` | rsh, thickness, frequency | AC over DC resistance of a strip |
-| `pi_model` | geometry, rsh_tm1, rsh_tm2, temperature, cox | `PiModel` with `rs_dc`, `rs_skin`, `cox`, `csub`, `rsub`, `cp`, `admittance(f)`, `quality(f)` |
+| `skin_factor`, `one_sided_skin_factor` | rsh, thickness, frequency | AC over DC resistance of a strip by the closed forms |
+| `ladder_branches` | coefficients, w (or an array) | weight and corner frequency (Hz) of each section at the typical sheet resistance |
+| `ladder_factor` | coefficients, w, frequency | AC over DC resistance of a ladder |
+| `skin_sections` | geometry, rsh_tm1, rsh_tm2 | the four `SkinSection` of the model, each with resistance at 27 C, inductance and temperature coefficient |
+| `pi_model` | geometry, rsh_tm1, rsh_tm2, temperature, cox | `PiModel` with `rs_dc`, `rs_skin`, `sections`, `cox`, `csub`, `rsub`, `cp`, `series_impedance(f)`, `series_inductance(f)`, `admittance(f)`, `quality(f)` |
 | `oxide_capacitance` | geometry | total and per-port metal-to-substrate capacitance |
 | `synthesize` | target, w, s, turns (optional) | `Synthesis` with geometry, inductance, quality and error |
 | `draw` | geometry | `Drawing` of the PCell's TopMetal1, TopMetal2 and TopVia2 |
@@ -251,4 +301,16 @@ Lengths are in um, inductance in H, resistance in ohm, capacitance in F and temp
 | `greenhouse` | segments | L |
 | `check_inductance` | geometry, drawing (optional), tolerance | `Comparison`, or `SpiralError` beyond the tolerance |
 
-Every function raises `SpiralError` on a missing, garbled or undrawable input, and the drawing functions raise it when KLayout or the PDK is missing. `bucsize.spiral_fit` holds the fit (`geometries`, `draw_table`, `read_table`, `fit`, `residuals`), and `bucsize.filament` the cross-section solve (`strip_solution`, `check_skin_factor`), which raises `FilamentError`.
+Every function raises `SpiralError` on a missing, garbled or undrawable input, and the drawing functions raise it when KLayout or the PDK is missing. `bucsize.spiral_fit` holds the fit (`geometries`, `draw_table`, `read_table`, `fit`, `residuals`), and `bucsize.filament` the cross-section solve and the skin table, which raise `FilamentError`:
+
+| Name | Arguments | Returns |
+|---|---|---|
+| `strip_solution` | frequency (Hz), width, thickness, rsh, spacing (m), cells, neighbour | `Solution` with the skin factor `factor` |
+| `check_skin_factor` | frequency, closed form, tolerance | `Comparison` of a closed form with the solve |
+| `read_table` | path (the committed table by default) | `SkinTable`, whose `factor(strip, w, frequency)` takes w in um and frequency in Hz |
+| `table_text` | rows (a fresh solve by default) | the text of the table |
+| `table_resistance` | geometry, frequency, table, rsh_tm1, rsh_tm2 | series resistance of the spiral from the table at 27 C |
+| `series_agreement` | solved and model series resistance, tolerance | `SeriesComparison`, or `FilamentError` beyond 5 % |
+| `fit_ladder` | table | ladder coefficients, as `SKIN_LADDER` holds them |
+| `ladder_residuals` | table, ladder | worst deviation of each strip's ladder from the table, with its width and frequency |
+| `drifts` | ladder, `drift_geometries()` | fall of the series inductance from 0.1 to 4 GHz of every geometry of the fitted range |
