@@ -132,3 +132,43 @@ The findings below came from a review of the landed main stage, its spiral model
      - No repair. The drive bench must report the supply current at -5 dBm and at P1dB beside the quiescent figure, and the datasheet must give both.
      - Part 5 (drive bench), listed in ``signoff/pending`` with the drive bench rows.
 
+
+Review of the whole driver
+--------------------------
+
+The findings below came from a reading of the whole driver as it landed (sizing, layout, extraction and sign-off), a CI run on a clean clone and short runs on the schematic and the built layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - ``python3 -m bucsize classe --rl 40 --f0 3.5e9`` refused its target as unsettled, while the output envelope was flat. Re-run here, g4 passed the old two-sample test (1.1443 and 1.1388 V), and the refusal came from the envelope: 14.5 ns after the step is 50.75 carrier periods at 3.5 GHz, and the last, partial period missed the output peak and read 0.44 dB low.
+     - medium
+     - The settling check takes whole carrier periods from the step only, judges g4 by its mean over each of the last 8 periods (spread at most 0.5 % of the final value) and the envelope by its peak over each (spread at most 0.2 dB). A run that has not settled is repeated at most twice, each time 40 carrier periods longer, before the target is refused with the figure that did not settle.
+     - ``tests/test_settling.py`` (carrier ripple on g4 with a settled envelope passing, spreads just inside and just past both limits in both orders, a partial last period, garbled waveforms, the lengthening with a run that settles on its second try and one that never settles, and one real ``classe --rl 40 --f0 3.5e9`` that sizes).
+   * - U2
+     - ngspice starts two threads a run by its own default, so three runs at once on 2 cores stalled each other, and tests that ran the whole sizing timed out.
+     - high
+     - Every .spiceinit the project writes holds ``set num_threads=1`` (``bucsize.ngspice.spiceinit``). The whole sizing runs once in ``make netlist``, ``make test`` runs after the build, reads the built files, and runs pytest-xdist with one worker a core.
+     - ``tests/test_ngspice.py`` (the thread count read back from a run folder and from the run itself) and the 2-core and 8-core CI times in ``doc/ci_time.md``.
+   * - U3
+     - The two-sided closed form read 18 % above the filament solve of a TopMetal2 strip at 4 GHz, and the model's series resistance 15.8 % and 40.5 % above it at 4 and 8 GHz.
+     - medium
+     - The skin factor is tabulated from the filament solve over width and frequency (``models/spiral_skin.csv``, ``python3 -m bucsize.filament --write``), and the model follows it with a ladder of two sections a strip. At w = 8 um the series resistance reads -1.88, -0.13 and +0.00 % against the solve at 2, 4 and 8 GHz. The inductance fall from 0.1 to 4 GHz exceeds 2 % at ff (2.31 %), and the wide-strip loss is 5.3 % low at 2 GHz, both listed in ``signoff/pending``.
+     - ``tests/test_filament.py`` and ``tests/test_spiral.py`` (the table against the solve at one width and three frequencies, the model against the table within 5 % with the two-sided form failing the same comparison, the inductance within 2 % at tt, a garbled or short table failing), and the effect on the driver in ``doc/spiral_model.md``.
+   * - U4
+     - The kit's LVS does not compare the number of turns, so a spiral drawn with one turn more passed LVS while the model simulated the planned one.
+     - medium
+     - ``layout/spiral_check.py`` measures turns, width, spacing and inner diameter of every drawn spiral from its top-metal shapes and fails the build on a difference of one grid step or more. It runs in ``make gds`` for both cells.
+     - ``tests/test_spiral_check.py`` (one turn more, width, spacing and diameter one grid step off, a missing spiral, a copy of the built driver with L6 one turn more, garbled inputs, and both built cells passing).
+   * - U5
+     - The extraction cannot carry mutual inductance, and the drawn driver gave k = -0.014 between L3 and L6 with nothing to bound it.
+     - medium
+     - ``layout/coupling_check.py`` holds k of every pair of spirals to 2 % in ``make gds``. ``scripts/coupling_sensitivity.py`` adds a K element for every pair to the sp bench on the extraction: S21 rises by 0.27 to 0.34 dB and the least K falls to 2.585 at ff, inside every row (``doc/layout.md``).
+     - ``tests/test_coupling_check.py`` (two spirals 10 um apart failing and 300 um apart passing, coaxial squares against Grover's formula, k just past and under 2 %, garbled inputs) and the sensitivity run on commit 612b995.

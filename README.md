@@ -2,7 +2,7 @@
 
 bucsize sizes, lays out and signs off `uwb_driver`, a duty-cycled transmit driver for a burst-mode impulse transmitter in the 3.1 to 4.8 GHz band, in IHP SG13G2 with 1.2 V thin-oxide MOS only. The driver is powered only while a packet is sent, so it must wake within 20 ns and draw almost nothing while disabled.
 
-The driver has a current-reuse first stage, an LC interstage and a cascoded class-E main stage with reactance compensation, after A Low Impedance Current-Reuse Path for UWB-PA to Improve Efficiency and Gain (Section 2). Every element value that reaches a netlist comes from a closed-form equation in the Python package `bucsize`, which writes the schematic netlists in `cells/` through jinja2 templates. Layouts are drawn by a KLayout generator from those netlists with the kit PCells, extracted by the project's own extraction (KLayout-PEX with the spiral metal capacitance added), and judged by the sign-off tool.
+The driver has a current-reuse first stage, an LC interstage and a cascoded class-E main stage with reactance compensation, after A Low Impedance Current-Reuse Path for UWB-PA to Improve Efficiency and Gain (Section 2). Every element value that reaches a netlist comes from a closed-form equation in the Python package `bucsize`, which writes the schematic netlists in `cells/` through jinja2 templates. Layouts are drawn by a KLayout generator from those netlists with the kit PCells, checked for RF trunk inductance, drawn spiral geometry and spiral coupling, extracted by the project's own extraction (KLayout-PEX with the spiral metal capacitance added), and judged by the sign-off tool.
 
 The whole driver `uwb_driver` is sized by `bucsize` (see the sizing notes), laid out by the same generator and signed off on its sp and supply rows after extraction. Its main stage is also kept as a cell of its own, `pa_stage`: M3 switching with M4 stacked as its cascode, the gate bypass Cg4 and bias resistor Rg4 of M4, the shunt Lp and Cp and the series Ls and Cs of the class-E load. The kit ships no inductor model, so the spirals are simulated with the project's own pi model in `models/spiral.spice`.
 
@@ -11,7 +11,7 @@ The whole driver `uwb_driver` is sized by `bucsize` (see the sizing notes), laid
 | command | does |
 |---|---|
 | `make` | installs the Python packages and the KLayout-PEX environment, sizes the cells from the default targets, builds netlist, layout and extraction, and runs sign-off |
-| `make test` | runs the unit tests |
+| `make test` | builds the netlist and layout if they are not built, and runs the unit tests on one worker a core |
 
 `python3 -m bucsize classe --rl 50 --f0 4e9` prints the element table of the main stage and writes `cells/pa_stage.spice`, its probe list and its element table (`--out DIR` writes them elsewhere, `--target FILE` reads another target than `design/pa_stage.toml`).
 
@@ -22,10 +22,12 @@ The whole driver `uwb_driver` is sized by `bucsize` (see the sizing notes), laid
 | `python3 -m bucsize stress --netlist FILE` | peak voltages of a pa_stage netlist (the schematic or an extraction) at the target's drive |
 | `python3 -m bucsize.spiral_fit [--draw]` | fits the Wheeler coefficients to the Greenhouse sums of `models/spiral_greenhouse.csv` (`--draw` draws the spirals and writes the sums again) |
 | `python3 -m bucsize.devices --write` | writes the gm/ID tables of sg13_lv_nmos at tt, ss and ff |
+| `python3 -m bucsize.filament --write` | writes the skin-factor table of the spiral strips from the filament solve (`--check` compares it, `--fit` fits the model's skin ladder to it) |
+| `python3 scripts/coupling_sensitivity.py --work DIR` | runs the sp bench on the extraction with and without the mutual inductance of every pair of spirals |
 
 ## Tools
 
-The flow needs ngspice, KLayout, Magic and netgen on PATH, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11 for `bucsize` and a Python 3.12 interpreter for KLayout-PEX (`make` looks for it under pyenv or as `python3.12`).
+The flow needs ngspice, KLayout, Magic and netgen on PATH, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11 for `bucsize` and a Python 3.12 interpreter for KLayout-PEX (`make` takes `python3.12` from PATH or the 3.12 of pyenv, asks each its version, and stops with a message when none answers; `PYTHON312=...` names another).
 
 Sign-off needs the external tool `signoff`, which the project uses as installed and never edits. It runs as `signoff run signoff/uwb_driver.toml`, and only a last line of SIGNOFF PASS is signed off. What is not met yet stands in `signoff/pending`, which CI prints.
 
