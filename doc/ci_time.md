@@ -1,5 +1,12 @@
 # CI time
 
-`bash .ci/run` on a clean clone of main at 5ed8b84, with CI=true and an empty HOME, took 553 s on 8 cores (pytest 398 s, 789 tests), within the 20 minutes of the plan.
+`bash .ci/run` on a clean clone of main, with CI=true and an empty HOME, beside shared/ as CI lays it out:
 
-Restricted to 2 cores (`taskset -c 6,7` on the run), pytest alone had not finished after 35 minutes on the same tree, and two tests failed. The stress table runs 1600 carrier periods per frequency, and on 2 cores the runs started by `python3 -m bucsize size` inside the tests outlast the 600 s time-out of the test's subprocess, which leaves their ngspice runs behind. The 2-core budget is therefore not met (`miss:ci:two_core_time`), and the run was stopped before it finished, so no 2-core total is given.
+| Commit | Cores | Whole run | pytest alone | Tests |
+|---|---|---|---|---|
+| 6317e11 | 2 (`taskset -c 0,1` on the run) | 7 min 31 s | 202 s | 1005 passed, 2 xfailed |
+| 8011bad | 8 | 4 min 59 s | 126 s | 1005 passed, 2 xfailed |
+
+The 8-core run shared the machine with one test session on two of its cores. Both runs end SIGNOFF OPEN on the rows of signoff/pending and exit with 0. The whole run holds to the 30 minutes on 2 cores that the plan allows until the wake and drive benches are in, and to the 20 minutes on 8 cores.
+
+Every ngspice run holds one thread (`set num_threads=1` in its .spiceinit), because ngspice starts two by its own default whatever OMP_NUM_THREADS says, and on 2 cores the runs of the sizing and the tests then stalled each other (5ed8b84 had not finished pytest after 35 minutes on 2 cores). The whole sizing with its stress table runs once, in `make netlist`, and `make test` runs after the build, so that the tests read the built netlist and layout. pytest runs one worker a core (pytest-xdist, `-n $(nproc)`, each test module on one worker).
