@@ -1,7 +1,11 @@
 uwb_driver supply current, enabled and disabled
 Xdut rf_in rf_out en_bias en_casc en_rf vdd 0 uwb_driver
 
-vsupply vdd 0 {vdd}
+* bond wire
+vsupply supply 0 {vdd}
+rbond supply bond 0.1
+lbond bond vdd 1n
+
 vbias en_bias 0 {vdd}
 vcasc en_casc 0 {vdd}
 vrf en_rf 0 {vdd}

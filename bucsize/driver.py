@@ -10,6 +10,13 @@ from .netlist import render
 RHIGH_SHEET = 1360.0
 RHIGH_HEAD = 80e-6  # ohm m, at each end
 RHIGH_WIDTH_LOSS = 0.04e-6
+RSIL_SHEET = 7.0
+RSIL_HEAD = 4.5e-6  # ohm m, at each end
+RSIL_WIDTH_GAIN = 0.01e-6
+
+# series resistors of the damped decoupling and of the feed of L4, wide for their RF current
+DAMPING_RESISTOR_WIDTH = 20e-6
+ISOLATION_RESISTOR_WIDTH = 10e-6
 
 TUNING = ("c1", "l1", "rf", "cf", "l3", "c2", "c3", "l4", "l6", "c6", "cc3")
 SWITCHES = {"inverter": {"pmos": 1.0e-6, "nmos": 0.5e-6}, "bias_switch": {"width": 20e-6, "fingers": 10},
@@ -65,6 +72,89 @@ def rhigh_length(resistance, width):
     return classe.snap(body * (width - RHIGH_WIDTH_LOSS) / RHIGH_SHEET)
 
 
+def rsil_length(resistance, width):
+    """Body length of an unbent rsil for a resistance, heads included."""
+    resistance = classe.positive("resistance", resistance)
+    width = classe.positive("width", width)
+    body = resistance - 2 * RSIL_HEAD / width
+    if body <= 0:
+        raise classe.TargetError(f"{resistance:g} ohm is below the two heads of a {width * 1e6:g} um rsil")
+    return classe.snap(body * (width + RSIL_WIDTH_GAIN) / RSIL_SHEET)
+
+
+def rsil_resistance(width, length):
+    return RSIL_SHEET * length / (width + RSIL_WIDTH_GAIN) + 2 * RSIL_HEAD / width
+
+
+@dataclass(frozen=True)
+class Damping:
+    """Decoupling across vdd in series with a resistor, which damps the resonance of the bond wire with the
+    decoupling. damping is the damping ratio of that series loop."""
+    plates: int
+    side: float
+    width: float
+    length: float
+    bond_inductance: float
+    bond_resistance: float
+    isolation_width: float
+    isolation_length: float
+    isolated_plates: int
+    isolated_side: float
+
+    @property
+    def capacitance(self):
+        return self.plates * classe.cmim_capacitance(self.side, self.side)
+
+    @property
+    def resistance(self):
+        return rsil_resistance(self.width, self.length)
+
+    @property
+    def isolation(self):
+        return rsil_resistance(self.isolation_width, self.isolation_length)
+
+    @property
+    def isolated_capacitance(self):
+        return self.isolated_plates * classe.cmim_capacitance(self.isolated_side, self.isolated_side)
+
+    @property
+    def impedance(self):
+        return math.sqrt(self.bond_inductance / self.capacitance)
+
+    @property
+    def damping(self):
+        return (self.bond_resistance + self.resistance) / (2 * self.impedance)
+
+
+def plates(capacitance):
+    """Number and side of the fewest equal square cap_cmim plates that make a capacitance."""
+    largest = classe.cmim_capacitance(classe.CMIM_LARGEST, classe.CMIM_LARGEST)
+    count = math.ceil(capacitance / largest - 1e-9)
+    return count, classe.cmim_side(capacitance / count)
+
+
+def damping(supply):
+    """Plates and series resistor of the damped decoupling, and the isolated feed of L4, from the target's [supply]
+    table."""
+    inductance = _value(supply, "supply", "bond_inductance")
+    bond = supply.get("bond_resistance")
+    if isinstance(bond, bool) or not isinstance(bond, (int, float)) or not math.isfinite(bond) or bond < 0:
+        raise classe.TargetError(f"supply.bond_resistance must be a finite number of at least zero, not {bond!r}")
+    capacitance = _value(supply, "supply", "decoupling")
+    resistance = _value(supply, "supply", "damping_resistance")
+    least = _value(supply, "supply", "least_damping")
+    isolation = _value(supply, "supply", "isolation_resistance")
+    isolated = _value(supply, "supply", "isolated_decoupling")
+    width = DAMPING_RESISTOR_WIDTH
+    found = Damping(*plates(capacitance), width, rsil_length(resistance, width), inductance, float(bond),
+                    ISOLATION_RESISTOR_WIDTH, rsil_length(isolation, ISOLATION_RESISTOR_WIDTH), *plates(isolated))
+    if found.damping < least:
+        raise classe.TargetError(f"supply.least_damping: the decoupling of {found.capacitance * 1e12:.1f} pF with "
+                                 f"{found.resistance:.3f} ohm damps the bond wire to {found.damping:.4f}, under the "
+                                 f"least of {least:g}")
+    return found
+
+
 def resistor(resistance, width):
     return {"resistance": resistance, "width": width, "length": classe.rppd_length(resistance, width)}
 
@@ -95,6 +185,16 @@ class Driver:
             part = values[name]
             rows.append((name.capitalize(), f"{part['resistance'] / 1e3:.3f} kohm",
                          f"rppd w {part['width'] * 1e6:.2f} um, l {part['length'] * 1e6:.2f} um"))
+        damped = values["damping"]
+        rows.append(("Cdamp", f"{damped.capacitance * 1e12:.2f} pF",
+                     f"{damped.plates} cap_cmim {damped.side * 1e6:.2f} um square"))
+        rows.append(("Rdamp", f"{damped.resistance:.3f} ohm",
+                     f"rsil w {damped.width * 1e6:.2f} um, l {damped.length * 1e6:.2f} um, damping "
+                     f"{damped.damping:.3f} of the {damped.bond_inductance * 1e9:g} nH bond wire"))
+        rows.append(("Riso", f"{damped.isolation:.3f} ohm",
+                     f"rsil w {damped.isolation_width * 1e6:.2f} um, l {damped.isolation_length * 1e6:.2f} um, feed of L4"))
+        rows.append(("Ciso", f"{damped.isolated_capacitance * 1e12:.2f} pF",
+                     f"{damped.isolated_plates} cap_cmim {damped.isolated_side * 1e6:.2f} um square"))
         part = values["rka"]
         rows.append(("Rka", f"{part['resistance'] / 1e3:.1f} kohm",
                      f"rhigh w {part['width'] * 1e6:.2f} um, l {part['length'] * 1e6:.2f} um"))
@@ -116,7 +216,8 @@ def size_driver(target_path, tuning=None, stage=None):
     path = Path(target_path)
     target = read_target(path)
     tuning_values = tuning
-    current, choices, bias, tuning = (_table(target, name, path) for name in ("current", "devices", "bias", "tuning"))
+    current, choices, bias, tuning, supply = (_table(target, name, path)
+                                              for name in ("current", "devices", "bias", "tuning", "supply"))
     vdd = classe.positive("vdd", target.get("vdd"))
     band = target.get("band")
     if not (isinstance(band, list) and len(band) == 2 and all(isinstance(edge, (int, float)) for edge in band)
@@ -169,6 +270,7 @@ def size_driver(target_path, tuning=None, stage=None):
                 "length": rhigh_length((vdd - vref) / keep_alive, keep_alive_resistor_width)},
         "rf": resistor(tuned["rf"], 2 * resistor_width),
         "cdec": classe.cmim_side(decoupling),
+        "damping": damping(supply),
         "cg4": stage.values["cg4"]["side"], "cp": stage.values["cp"]["side"], "cs": stage.values["cs"]["side"],
         "lp": stage.values["lp"], "ls": stage.values["ls"],
         **SWITCHES,

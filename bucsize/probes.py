@@ -33,11 +33,12 @@ def probe_file(netlist, command):
 def inductive_gates(netlist, cell, supply="vdd"):
     """Gates of every MOS that the supply reaches through one spiral or more, a DC path that no bias resistor limits.
 
-    A gate tied to the supply net itself (the upper gate of a switch stack) is meant, and is not reported.
+    The walk also passes the low-value rsil resistors of the supply feeds, which limit no bias current. A gate tied
+    to the supply net itself (the upper gate of a switch stack) is meant, and is not reported.
     """
     circuit = spice.subcircuit(netlist, cell, strict=False)
     reached, frontier = {supply.lower()}, [supply.lower()]
-    spirals = [element for element in circuit.elements if element.model.lower() == "inductor"]
+    spirals = [element for element in circuit.elements if element.model.lower() in ("inductor", "rsil")]
     while frontier:
         net = frontier.pop()
         for element in spirals:

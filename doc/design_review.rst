@@ -80,8 +80,8 @@ The cases below were raised by reading the plan. Each was run as far as the buil
      - Parts 2, 4 and 5, listed in ``signoff/pending``.
    * - S4
      - The block has no supply decoupling and the benches feed vdd from an ideal source, which hides feedback from d4 through vdd and L4 into the first stage.
-     - Not built yet. The whole driver must carry on-chip decoupling at the feeds of L4 and Lp, and its benches a stated series inductance in supply and ground.
-     - Parts 2 and 3, listed in ``signoff/pending``.
+     - The benches feed vdd through the stated bond wire (1 nH and 0.1 ohm), and the driver carries damped decoupling on vdd and an isolated feed of L4 (row V1 below). Ground is fed ideally, as the benches of the plan state.
+     - ``benches/settle.sp`` with the rows vdd_settle and rf_out_settle, and the sp bench with the bond wire (row V1).
    * - S5
      - The 20 ns wake needs g1 and g3 precharged by the keep-alive, which holds only if vdd was on for over 1 us before EN.
      - Not built yet. The wake bench must also start from vdd at zero, and the datasheet must state the shortest time from vdd to EN, or the block gets a fast precharge.
@@ -115,7 +115,7 @@ The findings below came from a review of the landed main stage, its spiral model
      - The d4 trunk (TopMetal1, 8 um, about 142 um from the Cp tap to the spiral leads) carried about 0.11 nH and 0.3 ohm in series with the class-E network, 8 % of Lp, and the extraction held none of it. With it inserted M4 peaked at 1.578 V instead of 1.496 V at ff.
      - medium
      - The floorplan joins the d4 leads of Lp and Ls by a short plate that carries M4's drain and Cp, and Cs stands at the lead of Ls. A layout check fails the build when the routing of a net in series with a spiral exceeds 2 % of that spiral's inductance, and the extraction adds the series resistance of the trunks d3, d4, ls, rf_out and g3.
-     - ``layout/trunk_check.py`` in every build (d4 20.2 pH against 29.0 pH), ``tests/test_trunks.py`` (just over and just under 2 %, a lead without routing), ``tests/test_trunk_resistance.py`` (one segment by hand, a garbled GDS). The vdd feed and the ground return of Cp are not bounded (``miss:pa_stage:cp_ground_return``, ``miss:review:supply_decoupling``).
+     - ``layout/trunk_check.py`` in every build (d4 20.2 pH against 29.0 pH), ``tests/test_trunks.py`` (just over and just under 2 %, a lead without routing), ``tests/test_trunk_resistance.py`` (one segment by hand, a garbled GDS). The supply feeds and the ground return of Cp are not bounded (``miss:pa_stage:cp_ground_return``, ``miss:layout:vdd4_feed_inductance``).
    * - T4
      - With Cg4 = 300 fF the extracted stage peaked at 1.552 V on M4 at ff with 1.1 V at g3, because the sweep ran at 0.65 V on the schematic.
      - high
@@ -172,3 +172,8 @@ The findings below came from a reading of the whole driver as it landed (sizing,
      - medium
      - ``layout/coupling_check.py`` holds k of every pair of spirals to 2 % in ``make gds``. ``scripts/coupling_sensitivity.py`` adds a K element for every pair to the sp bench on the extraction: S21 rises by 0.27 to 0.34 dB and the least K falls to 2.585 at ff, inside every row (``doc/layout.md``).
      - ``tests/test_coupling_check.py`` (two spirals 10 um apart failing and 300 um apart passing, coaxial squares against Grover's formula, k just past and under 2 %, garbled inputs) and the sensitivity run on commit 612b995.
+   * - V1
+     - With vdd fed through 1 nH and 0.1 ohm into 2 pF at each feed, the driver oscillated at 2.67 GHz after enable at every corner (vdd 1122 mV and rf_out 1449 mV peak-to-peak from 30 to 60 ns at ff on the schematic of commit 612b995), and the sp bench with the bond wire read K down to -118.
+     - high
+     - A 1 ohm rsil in series with 100 pF of MIM across vdd damps the bond wire, and L4 is fed from vdd through a 5 ohm rsil into 50 pF of its own, which keeps the ripple that Lp puts on vdd off the first stage (``doc/sizing.md``, Supply feed). The sp deck and every later bench feed vdd through the bond wire.
+     - ``benches/settle.sp`` in sign-off at tt, ss and ff on the extraction (rows vdd_settle and rf_out_settle of ``signoff/uwb_driver.toml``), the sp rows with the bond wire, ``tests/test_settle.py`` (decaying and sustained rings, rings just inside and past each row in both orders, a run that ends early, and the ff schematic against a run with a four times finer step) and ``tests/test_driver.py`` (the damping against the hand figure, the rsil values against a second simulation, and a least damping just over the design refused).

@@ -236,7 +236,7 @@ def resistor(layout, device):
 
 
 BUILDERS = {"nmos": mos, "pmos": mos, "inductor2": inductor, "cmim": cmim, "rppd": resistor,
-            "rhigh": resistor}
+            "rhigh": resistor, "rsil": resistor}
 
 
 def build(layout, device):

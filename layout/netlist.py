@@ -24,6 +24,7 @@ KINDS = {
     "sg13_lv_pmos": Kind("pmos", ("d", "g", "s", "b"), (), False, ("w", "l"), {"ng": "1", "m": "1"}),
     "rppd": Kind("rppd", ("plus", "minus", "bulk"), ("bulk",), False, ("w", "l"), {"b": "0", "m": "1"}),
     "rhigh": Kind("rhigh", ("plus", "minus", "bulk"), ("bulk",), False, ("w", "l"), {"b": "0", "m": "1"}),
+    "rsil": Kind("rsil", ("plus", "minus", "bulk"), ("bulk",), False, ("w", "l"), {"b": "0", "m": "1"}),
     "cap_cmim": Kind("cmim", ("plus", "minus"), (), False, ("w", "l"), {"m": "1"}),
     "inductor": Kind("inductor2", ("plus", "minus", "bulk"), ("bulk",), False, ("w", "s", "d", "nr_r"), {"m": "1"}),
 }

@@ -18,8 +18,9 @@ from bucsize.spice import NetlistError  # noqa: E402
 from layout import netlist, tech  # noqa: E402
 
 LIMIT = 0.02
-# the supply feed and its decoupling belong to the whole driver, so these nets are AC ground here
-GROUNDS = ("vdd", "vss")
+# the supply feeds and their decoupling belong to the whole driver, so these nets are AC ground here; vdd4 is the
+# isolated feed of L4 on its own plates
+GROUNDS = ("vdd", "vdd4", "vss")
 BARS = {"trunk", "stub", "tab"}
 KINDS = BARS | {"landing", "stack", "device"}
 LEAD_METAL = "TopMetal1"

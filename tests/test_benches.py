@@ -13,11 +13,13 @@ import numpy as np
 import pytest
 
 from bucsize import ngspice as ngspice_run
+from bucsize import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
 KIT = "ihp-sg13g2"
 LIMITS = tomllib.loads((ROOT / "signoff/uwb_driver.limits.toml").read_text())
+TARGET = ROOT / "design/uwb_driver.toml"
 
 Z0 = 50.0
 SWEEP = "sp lin 1101 1e9 12e9"
@@ -26,6 +28,9 @@ AT_4G = 300
 BAND = slice(210, 381)
 SP_FIGURES = ("s21_4g_db", "s21_min_db", "s11_max_db", "s22_max_db", "k_min", "delta_max", "gd_var_ps")
 SUPPLY_FIGURES = ("idd_on_ma", "idd_off_ua")
+SETTLE_FIGURES = ("vdd_pp_mv", "rf_out_pp_mv")
+FIGURES = {"sp.sp": SP_FIGURES, "supply.sp": SUPPLY_FIGURES, "settle.sp": SETTLE_FIGURES}
+BENCHES = sorted(path.name for path in (ROOT / "benches").glob("*.sp"))
 ENABLES = ("en_bias", "en_casc", "en_rf")
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)", re.M)
@@ -45,6 +50,52 @@ class Case(NamedTuple):
     delay: object
 
 
+# the supply feed
+
+def bond_wire(text=None):
+    """Inductance and resistance of the bond wire, from the [supply] table of the target."""
+    supply = tomllib.loads(TARGET.read_text() if text is None else text).get("supply")
+    if supply is None:
+        raise BenchError("design/uwb_driver.toml has no [supply] table, which states the bond wire of every bench")
+    missing = [key for key in ("bond_inductance", "bond_resistance") if key not in supply]
+    if missing:
+        raise BenchError(f"the [supply] table of design/uwb_driver.toml has no {' or '.join(missing)}")
+    return float(supply["bond_inductance"]), float(supply["bond_resistance"])
+
+
+def terminals(words):
+    if words[0][0] in "Xx":
+        return [word.lower() for word in words[1:] if "=" not in word][:-1]
+    return [word.lower() for word in words[1:3]]
+
+
+def supply_feed(text):
+    """{"lbond": henry, "rbond": ohm} of a deck whose vsupply reaches vdd only through rbond and lbond in series."""
+    netlist = text.split("\n", 1)[1].split("\n.control")[0]
+    elements = {card.text.split()[0].lower(): card.text.split() for card in spice.cards(netlist)
+                if not card.text.startswith(".")}
+    source = elements.get("vsupply")
+    if source is None or [word.lower() for word in source[2:]] != ["0", "{vdd}"] or source[1].lower() in ("0", "vdd"):
+        raise BenchError("the deck has no line 'vsupply NODE 0 {vdd}' with NODE other than vdd")
+    node, passed, values = source[1].lower(), ["vsupply"], {}
+    for _ in range(2):
+        touching = [name for name, words in elements.items() if name not in passed and node in terminals(words)]
+        if len(touching) != 1 or touching[0] not in ("lbond", "rbond"):
+            raise BenchError(f"node {node} of the supply feed reaches {', '.join(touching) or 'nothing'}, "
+                             "not the bond wire alone")
+        name = touching[0]
+        words = elements[name]
+        if len(words) != 4:
+            raise BenchError(f"cannot read the bond wire element '{' '.join(words)}'")
+        values[name] = spice.number(words[3])
+        node = next(end for end in terminals(words) if end != node)
+        passed.append(name)
+    on_vdd = sorted(name for name, words in elements.items() if "vdd" in terminals(words))
+    if node != "vdd" or on_vdd != sorted([passed[-1], "xdut"]):
+        raise BenchError(f"the bond wire ends at {node}, and vdd holds {', '.join(on_vdd)} besides")
+    return values
+
+
 # sign-off's run of a deck
 
 def signoff_deck(bench, cell, vdd=1.2, parameters=(), sweep=None):
@@ -59,8 +110,8 @@ def signoff_deck(bench, cell, vdd=1.2, parameters=(), sweep=None):
     return "\n".join([*header, body, ".end", ""])
 
 
-def run(deck):
-    """Runs a deck in batch mode on one thread and returns {name: [values]} of every 'name = number' line."""
+def simulate(deck):
+    """Runs a deck in batch mode on one thread and returns its exit code and its whole output."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise BenchError("ngspice is not on PATH")
@@ -77,14 +128,23 @@ def run(deck):
                                   env=dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1"))
         except subprocess.TimeoutExpired as error:
             raise BenchError("ngspice timed out") from error
-    text = done.stdout + done.stderr
-    trouble = [line.strip() for line in text.splitlines() if TROUBLE.search(line)]
-    if done.returncode or trouble:
-        raise BenchError(f"ngspice exited with {done.returncode}:\n" + "\n".join(trouble[:10] or text.splitlines()[-10:]))
+    return done.returncode, done.stdout + done.stderr
+
+
+def printed_figures(text):
     printed = {}
     for name, value in FIGURE.findall(text):
         printed.setdefault(name.lower(), []).append(float(value))
     return printed
+
+
+def run(deck):
+    """Runs a deck and returns {name: [values]} of every 'name = number' line, or fails on any ngspice trouble."""
+    returncode, text = simulate(deck)
+    trouble = [line.strip() for line in text.splitlines() if TROUBLE.search(line)]
+    if returncode or trouble:
+        raise BenchError(f"ngspice exited with {returncode}:\n" + "\n".join(trouble[:10] or text.splitlines()[-10:]))
+    return printed_figures(text)
 
 
 def pick(printed, names):
@@ -97,8 +157,7 @@ def pick(printed, names):
 
 @functools.cache
 def measure(bench, cell, vdd=1.2, parameters=(), sweep=None):
-    names = SP_FIGURES if bench == "sp.sp" else SUPPLY_FIGURES
-    return pick(run(signoff_deck(bench, cell, vdd, parameters, sweep)), names)
+    return pick(run(signoff_deck(bench, cell, vdd, parameters, sweep)), FIGURES[bench])
 
 
 # stand-ins and their hand values
@@ -145,6 +204,16 @@ def series_case(r, l, c):
     return Case("bench_series.spice", (("series_r", r), ("series_l", l), ("series_c", c)), series(r, l, c), series_delay(r, l, c))
 
 
+def supply_arm(r):
+    def scattering(f):
+        inductance, resistance = bond_wire()
+        arm = (resistance + 2j * np.pi * f * inductance) / Z0
+        z11 = z22 = r / Z0 + arm
+        d = (z11 + 1) * (z22 + 1) - arm ** 2
+        return ((z11 - 1) * (z22 + 1) - arm ** 2) / d, 2 * arm / d, 2 * arm / d, ((z11 + 1) * (z22 - 1) - arm ** 2) / d
+    return scattering
+
+
 def amplifier_case(*values):
     names = ("amplifier_gm", "input_r", "output_r", "feedback_r", "feedback_l", "feedback_c")
     return Case("bench_amplifier.spice", tuple(zip(names, values)), amplifier(*values), delay_by_difference(amplifier(*values)))
@@ -160,6 +229,7 @@ SP_CASES = {
     "amplifier_rl": amplifier_case(0.12, 60, 40, 300, 6e-9, 1e-6),
     "amplifier_12db": amplifier_case(0.2751, 39.9, 39.9, 500, 1e-15, 1e-6),
     "amplifier_10db": amplifier_case(0.2086, 39.9, 39.9, 500, 1e-15, 1e-6),
+    "supply_arm": Case("bench_supply_arm.spice", (("arm_r", 50),), supply_arm(50), delay_by_difference(supply_arm(50))),
 }
 
 
@@ -195,7 +265,7 @@ def close(measured, hand, name):
 
 # the decks as sign-off reads them
 
-@pytest.mark.parametrize("bench", ["sp.sp", "supply.sp"])
+@pytest.mark.parametrize("bench", BENCHES)
 def test_deck_leaves_models_cells_and_temperature_to_signoff(bench):
     lines = (ROOT / "benches" / bench).read_text().splitlines()
     assert lines[0].strip() and lines[0][0] not in ".*"
@@ -203,8 +273,80 @@ def test_deck_leaves_models_cells_and_temperature_to_signoff(bench):
     assert not [line for line in lines if re.match(r"(?i)\s*\.(lib|inc\w*|temp|subckt|options?\b.*\btemp)\b", line)]
     assert "Xdut rf_in rf_out en_bias en_casc en_rf vdd 0 uwb_driver" in lines
     sources = {words[1]: words[2:] for words in map(str.split, lines) if words and words[0].lower().startswith("v")}
-    for net in ("vdd", *ENABLES):
-        assert sources[net] == ["0", "{vdd}"]
+    assert sources["supply"] == ["0", "{vdd}"]
+    assert "vdd" not in sources and all(net in sources for net in ENABLES)
+
+
+@pytest.mark.parametrize("bench", ["sp.sp", "supply.sp"])
+def test_enables_are_held_at_the_supply(bench):
+    sources = {words[1]: words[2:] for words in map(str.split, (ROOT / "benches" / bench).read_text().splitlines())
+               if words and words[0].lower().startswith("v")}
+    assert all(sources[net] == ["0", "{vdd}"] for net in ENABLES)
+
+
+# bond wire
+
+def test_target_states_the_bond_wire():
+    assert bond_wire() == (1.0e-9, 0.1)
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+def test_bond_wire_of_every_bench_is_the_targets(bench):
+    inductance, resistance = bond_wire()
+    feed = supply_feed((ROOT / "benches" / bench).read_text())
+    assert feed == {"lbond": pytest.approx(inductance, rel=1e-12), "rbond": pytest.approx(resistance, rel=1e-12)}
+
+
+def test_every_bench_is_checked():
+    assert {"sp.sp", "supply.sp", "settle.sp"} <= set(BENCHES)
+
+
+FEED = "vsupply supply 0 {vdd}\nrbond supply bond 0.1\nlbond bond vdd 1n\n"
+
+
+def sp_deck_with_feed(feed):
+    text = (ROOT / "benches/sp.sp").read_text()
+    assert FEED in text
+    return text.replace(FEED, feed)
+
+
+@pytest.mark.parametrize("feed, values", [
+    ("vsupply supply 0 {vdd}\nrbond supply bond 0.25\nlbond bond vdd 1.5n\n", {"rbond": 0.25, "lbond": 1.5e-9}),
+    ("vsupply supply 0 {vdd}\nlbond supply bond 1.5n\nrbond bond vdd 0.25\n", {"rbond": 0.25, "lbond": 1.5e-9}),
+])
+def test_bond_wire_read_in_either_order(feed, values):
+    assert supply_feed(sp_deck_with_feed(feed)) == pytest.approx(values, rel=1e-12)
+
+
+@pytest.mark.parametrize("feed, message", [
+    ("vsupply vdd 0 {vdd}\n", "no line 'vsupply NODE 0"),
+    ("vsupply supply 0 1.2\nrbond supply bond 0.1\nlbond bond vdd 1n\n", "no line 'vsupply NODE 0"),
+    ("vsupply supply 0 {vdd}\nrbond supply bond 0.1\nlbond bond vdd 1n\nrshort supply vdd 1m\n", "reaches rbond, rshort"),
+    ("vsupply supply 0 {vdd}\nrbond supply bond 0.1\nlbond bond vdd 1n\ncextra bond 0 1p\n", "reaches lbond, cextra"),
+    ("vsupply supply 0 {vdd}\nrbond supply bond 0.1\nlbond bond vdd 1n\nvextra vdd 0 {vdd}\n", "vdd holds lbond, vextra"),
+    ("vsupply supply 0 {vdd}\nrbond supply vdd 0.1\n", "reaches xdut"),
+    ("vsupply supply 0 {vdd}\nrbond supply bond 0.1\nlbond bond vdd\n", "cannot read the bond wire"),
+])
+def test_feed_that_is_not_the_bond_wire_alone_fails(feed, message):
+    with pytest.raises(BenchError, match=re.escape(message)):
+        supply_feed(sp_deck_with_feed(feed))
+
+
+@pytest.mark.parametrize("target, message", [
+    ('cell = "uwb_driver"\n[bias]\nrg1 = 5.0e3\n', "has no [supply] table"),
+    ("[supply]\nbond_inductance = 1.0e-9\n", "has no bond_resistance"),
+    ("[supply]\ndecoupling = 100e-12\n", "has no bond_inductance or bond_resistance"),
+])
+def test_target_without_the_bond_wire_fails(target, message):
+    with pytest.raises(BenchError, match=re.escape(message)):
+        bond_wire(target)
+
+
+def test_sp_sees_the_bond_wire():
+    inductance, _ = bond_wire()
+    hand = hand_figures("supply_arm")["s21_4g_db"]
+    assert 2 * np.pi * 4e9 * inductance > 20 and hand > -20
+    assert measure_case("supply_arm")["s21_4g_db"] == pytest.approx(hand, abs=0.005)
 
 
 def test_sp_ports_are_50_ohm():
@@ -309,8 +451,10 @@ def test_enables_and_supply_follow_vdd():
 # supply bench
 
 def supply_by_hand(vdd):
-    leak = vdd / 238e3
-    return {"idd_on_ma": 1e3 * (vdd * (1e-3 + 2e-3 + 9.6e-3) + leak), "idd_off_ua": 1e6 * leak}
+    _, resistance = bond_wire()
+    leak, drop = 238e3, 1 + resistance / 238e3
+    on = (vdd * (1e-3 + 2e-3 + 9.6e-3) + vdd / leak) / drop
+    return {"idd_on_ma": 1e3 * on, "idd_off_ua": 1e6 * vdd / leak / drop}
 
 
 @pytest.mark.parametrize("vdd", [1.2, 1.14])
@@ -355,13 +499,13 @@ def test_just_past_each_limit(name, case):
 
 # inputs that must fail
 
-@pytest.mark.parametrize("bench", ["sp.sp", "supply.sp"])
+@pytest.mark.parametrize("bench", BENCHES)
 def test_stand_in_without_the_driver_fails(bench):
     with pytest.raises(BenchError, match="unknown subckt"):
         measure(bench, "bench_other_cell.spice")
 
 
-@pytest.mark.parametrize("bench", ["sp.sp", "supply.sp"])
+@pytest.mark.parametrize("bench", BENCHES)
 def test_stand_in_with_six_ports_fails(bench):
     with pytest.raises(BenchError, match="Too many parameters"):
         measure(bench, "bench_six_ports.spice")

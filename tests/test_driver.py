@@ -101,3 +101,68 @@ def test_sizing_notes_carry_the_element_table_as_written():
     notes = (ngspice.ROOT / "doc/sizing.md").read_text()
     table = (ngspice.ROOT / "cells/uwb_driver.table").read_text()
     assert f"```\n{table}```" in notes
+
+
+# supply feed
+
+SUPPLY = {"bond_inductance": 1.0e-9, "bond_resistance": 0.1, "decoupling": 100e-12, "damping_resistance": 1.0,
+          "least_damping": 0.15, "isolation_resistance": 5.0, "isolated_decoupling": 50e-12}
+
+
+def test_damping_against_the_hand_figure():
+    found = driver.damping(SUPPLY)
+    assert found.plates == 12 and found.isolated_plates == 6
+    assert found.capacitance == pytest.approx(100e-12, rel=2e-3)
+    # the characteristic impedance of the bond wire with 100 pF is sqrt(1 nH / 100 pF) = 3.162 ohm
+    assert found.impedance == pytest.approx(3.1623, rel=2e-3)
+    assert found.damping == pytest.approx((0.1 + 1.0) / (2 * 3.1623), rel=5e-3)
+    assert found.resistance == pytest.approx(1.0, rel=5e-3)
+    assert found.isolation == pytest.approx(5.0, rel=5e-3)
+
+
+def test_rsil_resistance_against_a_second_simulation():
+    found = driver.damping(SUPPLY)
+    figures = ngspice.run(f"""rsil
+.lib cornerRES.lib res_typ
+.temp 27
+Vd a 0 1
+XRd a 0 0 rsil w={found.width!r} l={found.length!r} m=1 b=0
+Vi b 0 1
+XRi b 0 0 rsil w={found.isolation_width!r} l={found.isolation_length!r} m=1 b=0
+.control
+op
+let damping = -1 / i(Vd)
+let isolation = -1 / i(Vi)
+print damping isolation
+.endc
+.end
+""")
+    assert figures["damping"] == pytest.approx(found.resistance, rel=0.01)
+    assert figures["isolation"] == pytest.approx(found.isolation, rel=0.01)
+
+
+@pytest.mark.parametrize("least, fails", [(0.1740, True), (0.1730, False)])
+def test_least_damping_just_over_and_under_the_design(least, fails):
+    supply = dict(SUPPLY, least_damping=least)
+    if fails:
+        with pytest.raises(classe.TargetError, match="supply.least_damping"):
+            driver.damping(supply)
+    else:
+        assert driver.damping(supply).damping > least
+
+
+@pytest.mark.parametrize("key, value", [("decoupling", None), ("bond_inductance", "1n"), ("bond_resistance", -0.1),
+                                        ("damping_resistance", 0.0), ("isolated_decoupling", float("nan"))])
+def test_a_missing_or_garbled_supply_key_is_named(key, value):
+    supply = dict(SUPPLY)
+    if value is None:
+        del supply[key]
+    else:
+        supply[key] = value
+    with pytest.raises(classe.TargetError, match=f"supply.{key}"):
+        driver.damping(supply)
+
+
+def test_a_target_without_the_supply_table_names_it(tmp_path):
+    text = TARGET.read_text()
+    failed(tmp_path, target_with(tmp_path, text[text.index("[supply]"):], ""), "[supply]")

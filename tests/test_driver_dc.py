@@ -66,3 +66,17 @@ def test_a_missing_interstage_block_is_found():
 def test_inductive_gates_of_a_garbled_netlist_fail():
     with pytest.raises(spice.NetlistError):
         probes.inductive_gates(".subckt uwb_driver a b\nXL1 a b inductor\n", "other")
+
+
+def test_a_gate_behind_the_low_value_feed_resistor_is_found():
+    # a deliberate test bug: the interstage fed from vdd4, which hangs from vdd through the 5 ohm rsil
+    shorted = NETLIST.replace("XCc3 n6 g3 ", "XCc3 n6x g3 ").replace("XL6 d2 n6 ", "XL6 vdd4 g3 ")
+    assert shorted != NETLIST
+    assert ("XM3", "g3") in probes.inductive_gates(shorted, "uwb_driver")
+
+
+def test_a_gate_behind_a_bias_resistor_is_not_reported():
+    netlist = (".subckt uwb_driver vdd vss\nXR1 vdd g vss rppd w=1u l=10u m=1 b=0\n"
+               "XM1 d g vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1\n.ends uwb_driver\n")
+    assert probes.inductive_gates(netlist, "uwb_driver") == []
+    assert probes.inductive_gates(netlist.replace("rppd", "rsil"), "uwb_driver") == [("XM1", "g")]

@@ -95,7 +95,7 @@ def test_reader_takes_sizes_and_nets():
 
 @pytest.mark.parametrize("cell, pcells", [
     ("pa_stage", {"nmos", "rppd", "cmim", "inductor2"}),
-    ("uwb_driver", {"nmos", "pmos", "rppd", "rhigh", "cmim", "inductor2"}),
+    ("uwb_driver", {"nmos", "pmos", "rppd", "rhigh", "rsil", "cmim", "inductor2"}),
 ])
 def test_reader_takes_the_committed_schematic(cell, pcells):
     stage = netlist.read(ROOT / "cells" / f"{cell}.spice", cell)
@@ -112,7 +112,7 @@ def test_reader_takes_a_pmos_and_an_rhigh():
 
 
 @pytest.mark.parametrize("line, complaint", [
-    ("XR9 a b c rsil w=1u l=1u", "cannot draw"),
+    ("XC9 a b c cap_rfcmim w=10u l=10u", "cannot draw"),
     ("XM9 a b c sg13_lv_pmos w=1u l=0.13u", "3 nodes"),
     ("XM9 a b c sg13_lv_nmos w=1u l=0.13u", "3 nodes"),
     ("XM9 a b c vss sg13_lv_nmos w=1u l=0.13u nf=2", "does not take"),
@@ -183,6 +183,29 @@ def test_pmos_bulk_is_routed_to_its_own_net_and_rhigh_bulk_is_substrate():
     assert ("Mp", "b") in ends["vdd"] and ("Mp", "s") in ends["vdd"]
     assert not any(device == "Rk" for device, _ in ends["vss"])
     assert route.substrate(bias) == "vss"
+
+
+def test_rsil_bulk_is_substrate_and_its_heads_are_routed():
+    text = case_text().replace(".ends layout_stage", "XRs vdd vdd_iso vss rsil w=10u l=5.86u m=1 b=0\n"
+                                                     "XCi vdd_iso vss cap_cmim w=20u l=20u m=1\n.ends layout_stage")
+    stage = netlist.parse(text, "layout_stage")
+    assert stage.devices["Rs"].pcell_params() == {"w": "10u", "l": "5.86u", "b": 0}
+    ends = route.connections(stage)
+    assert ("Rs", "plus") in ends["vdd"] and ends["vdd_iso"] == [("Rs", "minus"), ("Ci", "plus")]
+    assert not any(device == "Rs" for device, _ in ends["vss"])
+    assert route.substrate(stage) == "vss"
+
+
+@pytest.mark.parametrize("line, complaint", [
+    ("XRs a b vss rsil w=10u", "lacks l"),
+    ("XRs a b vss rsil w=10u l=5.86u m=2", "m=2"),
+    ("XRs a b rsil w=10u l=5.86u", "2 nodes"),
+    ("XRs a b vss rsil w=10u l=5.86u ps=0.2u", "does not take"),
+])
+def test_reader_refuses_an_rsil_it_cannot_draw(line, complaint):
+    text = case_text().replace(".ends layout_stage", line + "\n.ends layout_stage")
+    with pytest.raises(netlist.NetlistError, match="^line 12: .*" + re.escape(complaint)):
+        netlist.parse(text, "layout_stage")
 
 
 def test_substrate_on_two_nets_fails():
@@ -561,6 +584,20 @@ def test_rhigh_has_its_plus_pad_below_and_minus_pad_above(tmp_path):
     (plus,), (minus,) = found["pins"]["plus"], found["pins"]["minus"]
     assert plus[2] == [0, -1] and minus[2] == [0, 1]
     assert minus[1][1] - plus[1][3] > 19.0
+
+
+@pytest.mark.parametrize("width, length", [(20.0, 1.57), (10.0, 5.86)])
+def test_rsil_has_heads_as_wide_as_its_body_below_and_above_it(tmp_path, width, length):
+    found = draw(tmp_path, [f"XRs p m b rsil w={width}u l={length}u m=1 b=0"])["Rs"]
+    assert [item[0] for item in found["instances"]] == ["rsil"]
+    (plus,), (minus,) = found["pins"]["plus"], found["pins"]["minus"]
+    assert plus[0] == minus[0] == "Metal1"
+    assert plus[2] == [0, -1] and minus[2] == [0, 1]
+    assert width - 0.1 < plus[1][2] - plus[1][0] <= width and width - 0.1 < minus[1][2] - minus[1][0] <= width
+    assert length < minus[1][1] - plus[1][3] < length + 0.3
+    metal1 = (tech.metal("Metal1").layer, tech.DRAWING)
+    assert on_layer(found, metal1, "p") == [plus[1]] and on_layer(found, metal1, "m") == [minus[1]]
+    assert not on_layer(found, metal1, "b")
 
 
 @pytest.mark.parametrize("width, extended", [(0.15, True), (0.34, True), (0.35, False), (0.38, False), (0.39, False)])

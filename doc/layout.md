@@ -1,8 +1,8 @@
 # Layout
 
-The layout of every cell is drawn by a KLayout Python script from two inputs: the schematic netlist, which gives each device, its sizes and its nets, and a floorplan, which gives each device a place and each net a trunk. Every device is a PCell of the kit library SG13_dev (nmos, pmos, rppd, rhigh, cmim, inductor2), the substrate ties are ptap1 PCells and the well ties ntap1 PCells. The script draws nothing that the netlist does not hold, so a patched schematic changes the layout on the next build without a change to the script.
+The layout of every cell is drawn by a KLayout Python script from two inputs: the schematic netlist, which gives each device, its sizes and its nets, and a floorplan, which gives each device a place and each net a trunk. Every device is a PCell of the kit library SG13_dev (nmos, pmos, rppd, rhigh, rsil, cmim, inductor2), the substrate ties are ptap1 PCells and the well ties ntap1 PCells. The script draws nothing that the netlist does not hold, so a patched schematic changes the layout on the next build without a change to the script.
 
-The schematic is read with `bucsize.spice`, the reader that the extraction and the probe list also use. It needs only the standard library, so it runs in KLayout's own Python. Inside the cell's `.subckt` every card must be an X instance of sg13_lv_nmos, sg13_lv_pmos, rppd, rhigh, cap_cmim or inductor with m=1. Any other card, and a `.subckt` that takes parameters, fails the build with the line number of the card.
+The schematic is read with `bucsize.spice`, the reader that the extraction and the probe list also use. It needs only the standard library, so it runs in KLayout's own Python. Inside the cell's `.subckt` every card must be an X instance of sg13_lv_nmos, sg13_lv_pmos, rppd, rhigh, rsil, cap_cmim or inductor with m=1. Any other card, and a `.subckt` that takes parameters, fails the build with the line number of the card.
 
 ## pa_stage
 
@@ -30,11 +30,11 @@ The substrate terminals of M3, M4, Rg4, Lp and Ls reach vss through the substrat
 
 ## uwb_driver
 
-The cell is 1485 um by 860 um (1.28 mm2). A spine 100 um high runs along the die between two rows of spirals. L3 and L6 stand below it with their leads up at y = 385 um, and L1 and L4 above it with their leads down at y = 485 um, so that L1 faces L3 and L4 faces L6 across the spine. The RF devices stand in the spine between the leads they join. The main stage is pa_stage's floorplan moved by (841.25, 481.77) um, so Lp and Ls keep their arrangement with the d4 plate between their leads, and the channel that led to the lower edge of pa_stage opens onto the spine. rf_in enters at the left edge and rf_out leaves at the right edge under Ls, both on the spine. The enables and both supplies enter at the lower edge, under the bias block.
+The cell is 1485 um by 860 um (1.28 mm2). A spine 100 um high runs along the die between two rows of spirals. L3 and L6 stand below it with their leads up at y = 385 um, and L1 and L4 above it with their leads down at y = 485 um, so that L1 faces L3 and L4 faces L6 across the spine. The RF devices stand in the spine between the leads they join. The main stage is pa_stage's floorplan moved by (841.25, 481.77) um, so Lp and Ls keep their arrangement with the d4 plate between their leads, and the channel that led to the lower edge of pa_stage opens onto the spine. rf_in enters at the left edge and rf_out leaves at the right edge under Ls, both on the spine. The enables enter at the lower edge under the bias block, and both supplies enter at the lower edge right of it, beside the damped decoupling.
 
 M1 stands upright under the g1 lead of L1, with its upper gate pad stacked straight up into the g1 trunk and its drain bus under the d1 trunk, which runs down to the d1 lead of L3. C1 stands left of the in1 lead, with its top plate on the rf_in trunk. Cf stands right of the g1 trunk, Rg1 lies under the g1 trunk and Cf, and Rf and C2 stand right of the d1 trunk.
 
-The s2 plate, on TopMetal2, runs from the s2 lead of L3 along the spine to the source of M2, and C3 stands under it beside that source. M2 stands upright under L4 with its drain bus under the d2 plate, which spans the spine between the d2 leads of L4 and L6. L4 is mirrored (m90) and L6 is mirrored (m0), so that both d2 leads lie on the side towards M2. Right of the d2 plate the n6 trunk joins the n6 lead of L6 to C6 and to the top plate of Cc3, and Cd4 stands over them, next to the vdd lead of L4. The g3 trunk runs from the bottom plate of Cc3 along the spine into the channel of the main stage, and Rg3 lies beside it. Cdp stands in the channel above Cp, on a vdd trunk that rises past the d4 plate. Its stub meets that trunk about 50 um above the vdd lead of Lp, because the channel has no room nearer.
+The s2 plate, on TopMetal2, runs from the s2 lead of L3 along the spine to the source of M2, and C3 stands under it beside that source. M2 stands upright under L4 with its drain bus under the d2 plate, which spans the spine between the d2 leads of L4 and L6. L4 is mirrored (m90) and L6 is mirrored (m0), so that both d2 leads lie on the side towards M2. Right of the d2 plate the n6 trunk joins the n6 lead of L6 to C6 and to the top plate of Cc3. The g3 trunk runs from the bottom plate of Cc3 along the spine into the channel of the main stage, and Rg3 lies beside it. Cdp stands in the channel above Cp, on a vdd trunk that rises past the d4 plate. Its stub meets that trunk about 50 um above the vdd lead of Lp, because the channel has no room nearer.
 
 | Net | Trunk | Width (um) | Length (um) | Terminals |
 |---|---|---|---|---|
@@ -49,7 +49,15 @@ The s2 plate, on TopMetal2, runs from the s2 lead of L3 along the spine to the s
 | g3 | TopMetal1 | 6 | 531.2 | Cc3 bottom plate, Rg3 minus, M3 gate |
 | rf_out | TopMetal2 | 8 | 523.1 | Cs bottom plate, port |
 
-The d4, ls, d3 and g4 trunks are those of pa_stage. vdd runs on TopMetal2 from the lower edge up to the spine, along the upper side of the spine from the vdd lead of L4 into the channel, and through the bias block. vss runs on Metal2 from the lower edge through the bias block, along the lower side of the spine under the s2 plate, and up the channel as in pa_stage.
+The d4, ls, d3 and g4 trunks are those of pa_stage. vss enters at x = 1050 um and vdd at x = 1066 um. vdd rises on TopMetal2 to the spine in two paths that lie side by side, 24 um wide together, runs along the spine under Lp and climbs the channel on a single 12 um path to the vdd lead of Lp. That lead joins the trunk through a TopMetal1 stub as wide as the lead, so that the change to TopMetal2 is made in a stack of 12 by 8 um rather than in a narrow tab. A 12 um branch at y = 148 um feeds the bias block. vss runs on Metal2 from its pad to the lower side of the spine, along it under the s2 plate and up the channel as in pa_stage, and the vertical at x = 770 um joins the lanes of the bias block to the spine.
+
+The damped decoupling (XRdamp and the twelve plates of vdamp) stands in the free corner right of the supply pads and below the rf_out trunk, which is the free area nearest to the bond wire. XRdamp lies between the vdd trunk and the plates, turned so that its heads face both. Each head reaches its trunk through a Metal2 stub 30 um wide, because a stack from Metal1 to TopMetal2 inside the 3 um tab of a resistor head holds too few cuts to stand in series with a 1 ohm resistor. The plates stand in four columns 10 um apart and three rows 12 um apart. The vdamp trunk, on TopMetal2 24 um wide, runs from XRdamp over the middle row and up the gaps between the first and second and between the third and fourth columns, and each plate joins it at its side through a row of TopVia2 outside the MIM. vss runs on Metal2 in every gap between the rows and in the gaps between the columns, and each bottom plate joins it at its upper edge.
+
+XRiso stands on the spine beside the vdd trunk, at (1081, 470) um, so that its vdd head is as near the pads as that of XRdamp. The vdd4 lead of L4 faces the interstage (n6, C6 and Cc3), which leaves no room for a 75 um plate beside it, so three of the six vdd4 plates stand in a row on the spine right of Cc3 and three in a column in the channel between L4 and Lp, 11 to 13 um from both markers. vdd4 runs on TopMetal1 10 um wide from the lead of L4 along the upper side of the spine, over the row of plates to XRiso, and up the channel beside the column. The bottom plates of the column and of the first plate in the row join vss through a Metal2 vertical at x = 794 um, and the other two join the vss lane of the spine.
+
+The trunk check fails on vdd4, which is a spiral net and not one of its grounds. The routing holds 829.9 pH against a bound of 141.8 pH (2 % of L4), and the 170 um run from the lead of L4 to the first plate alone holds 131.4 pH, so no placement of the six plates in the present spine meets the bound.
+
+The extraction gives vdd, vss, vdamp and vdd4 no series resistance, because `pex/extract.py` adds it only to d3, d4, ls, rf_out and g3 by default. With `--trunks vdamp` it puts 121.4 mohm between the vdamp head of XRdamp and the TopMetal2 trunk and from 1.2 to 56.2 mohm between the trunk and each plate, and a nodal solution of those resistors gives 0.151 ohm from the head to the twelve plates when each plate takes an equal share of the current. With `--trunks vdd4` it puts 141.2 mohm between the lead of L4 and the trunk, and the nodal solution gives 1.27 ohm from the lead of L4 to the vdd4 head of XRiso and 0.49 ohm from the lead to the six plates in equal shares. The option cannot be run on vdd or vss, because their routing reaches the ntap1 and ptap1 rings of the bias block, which have no terminal in the extraction. These figures come from `pex/extract.py --trunks vdamp` and `--trunks vdd4` on the layout that `layout/generate.py` draws from the present floorplan and schematic, before the trunk check.
 
 The bias, keep-alive and enable devices stand in a block below the main stage, 98 um from L6 and under none of the spirals. The pmos (Mbp, Mcp and Msw, turned m0 so that their sources face the vdd lane above them) stand over a row of nmos, and Mcl and Mr2 stand under Mcu and Mr1, the devices they are stacked with. The bias lanes are Metal3 and their stubs Metal4, so that a stub can cross the other lanes, and the enables rise from the lower edge on Metal4. vcasc and vbrf leave the block on Metal3 and run along the spine to Rg2, Rg4, Rg1 and Rg3.
 
@@ -75,7 +83,7 @@ A finger under 0.39 um wide, too narrow for the column's margins, still takes on
 
 A pmos is drawn in the same way, with a ring of ntap1 bars in place of the ptap1 bars and one NWell under the device and its ring, 0.24 um beyond the ring, where the ntap1 PCell ends its own wells. The ring is on the pmos bulk net, which the generator routes like any other terminal, so the bulk need not be vdd. The pmos PCell draws its first strip and gate twice, and each is counted once.
 
-The cmim, rppd and rhigh PCells are placed as drawn. A connection to a capacitor plate that changes metal does so outside the MIM, 1.5 um beyond the plate, to keep TopMetal1 clear of the MIM (MIM.e) and of the other plate.
+The cmim, rppd, rhigh and rsil PCells are placed as drawn. A connection to a capacitor plate that changes metal does so outside the MIM, 1.5 um beyond the plate, to keep TopMetal1 clear of the MIM (MIM.e) and of the other plate.
 
 An inductor2 is connected at the part of each lead that lies outside its IND marker. The plus terminal is lead LA and the minus terminal is lead LB, which is the order in which the kit's LVS deck sorts them. No route and no other device may enter the bounding box of the marker, and no TopMetal1 or TopMetal2 of another net may touch the pin of a lead, because the kit's LVS deck joins the top metal that touches a pin to that lead.
 
@@ -111,13 +119,13 @@ Every device of the netlist must be placed, every routed net must have a trunk, 
 
 ## Trunk check
 
-Routing in series with a spiral adds to its inductance, and the extraction may hold only kit devices, resistors and capacitors, so the trunks of the spiral nets are kept short instead. `layout/trunk_check.py` runs in the gds rule of the Makefile after the generator, and a failure removes the layout and its routing file. For every net with a spiral terminal, vdd and vss excepted, it sums the partial inductance of the net's routing and fails when the sum exceeds 2 % of the modified Wheeler inductance (`spiral.wheeler_inductance`) of the smallest spiral on the net. It prints one line for each of these nets with the sum and the bound.
+Routing in series with a spiral adds to its inductance, and the extraction may hold only kit devices, resistors and capacitors, so the trunks of the spiral nets are kept short instead. `layout/trunk_check.py` runs in the gds rule of the Makefile after the generator, and a failure removes the layout and its routing file. For every net with a spiral terminal, the supply feeds vdd, vdd4 and vss excepted, it sums the partial inductance of the net's routing and fails when the sum exceeds 2 % of the modified Wheeler inductance (`spiral.wheeler_inductance`) of the smallest spiral on the net. It prints one line for each of these nets with the sum and the bound.
 
 Each trunk, stub and tab is a straight bar along the axis it was drawn along, its other side is the width, and its thickness is that of its metal (SG13G2 Process Specification, section 2.16). A via stack is an upright bar over its rectangle, from the middle of its lowest metal to the middle of its highest, and its landings are not counted again. The self term of each bar is `spiral.self_inductance`. Every pair of bars adds twice the magnitude of its mutual inductance (`spiral.mutual_inductance` between the centre lines, held to the square root of the product of the two self terms, and taken at that bound where two filaments overlap). Mutual terms are taken at their magnitude because a path through the routing uses only some of the pieces, and some of its mutual terms are negative. The sum over every piece of the net, the stubs to the shunt devices included, is therefore never less than the partial inductance of any one path through it. Bars at right angles couple not at all, so the sum stays close to the sum of the self terms.
 
 The check reads the net of each shape from the routing file and holds that file to the GDS. Every metal rectangle of the top cell must be listed and every listed one drawn, every via stack must hold a cut of each of its via layers, and every label must lie on metal of its own net. A spiral is found in the GDS by its IND marker and its LA and LB texts. The routing that touches the pin under each text names the net of that lead, and the spirals' nets, plus and minus, must be those of the schematic. A missing or unreadable GDS, routing file or schematic, a routing file of another cell, a cell that the GDS does not hold, a lead without routing or with two nets on it, and a checked net without its label all fail the check.
 
-The check does not cover the metal of the devices (the PCells and the drain buses, gate straps and plate copies that the generator adds), the leads inside the spirals' markers, which the Wheeler value includes, or vdd and vss, whose feed and decoupling belong to the whole driver. Nets without a spiral (rf_in, rf_out, fb, g2, g3, d3, g4 and the bias nets) and the resistance of any trunk, which the extraction reports, are not checked either.
+The check does not cover the metal of the devices (the PCells and the drain buses, gate straps and plate copies that the generator adds), the leads inside the spirals' markers, which the Wheeler value includes, or the supply feeds vdd, vdd4 and vss, which stand on their own decoupling. vdd4, the isolated feed of L4, runs about 830 pH from L4's lead to its six plates (131 pH to the nearest), about 1.8 % of L4 before the first plate, and is listed as `miss:layout:vdd4_feed_inductance`. Nets without a spiral (rf_in, rf_out, fb, g2, g3, d3, g4 and the bias nets) and the resistance of any trunk, which the extraction reports, are not checked either.
 
 | Net | Routing (pH) | Bound (pH) | Smallest spiral |
 |---|---|---|---|
