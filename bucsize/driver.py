@@ -62,24 +62,22 @@ def m2_device(current, gm_over_id, length, finger):
     return {"width": device.width, "length": length, "fingers": device.fingers}
 
 
-def rhigh_length(resistance, width):
-    """Body length of an unbent rhigh for a resistance, heads included."""
+def body_length(resistance, width, kind, sheet, head, width_gain):
+    """Body length of an unbent resistor of the kit for a resistance, its two heads included."""
     resistance = classe.positive("resistance", resistance)
     width = classe.positive("width", width)
-    body = resistance - 2 * RHIGH_HEAD / width
+    body = resistance - 2 * head / width
     if body <= 0:
-        raise classe.TargetError(f"{resistance:g} ohm is below the two heads of a {width * 1e6:g} um rhigh")
-    return classe.snap(body * (width - RHIGH_WIDTH_LOSS) / RHIGH_SHEET)
+        raise classe.TargetError(f"{resistance:g} ohm is below the two heads of a {width * 1e6:g} um {kind}")
+    return classe.snap(body * (width + width_gain) / sheet)
+
+
+def rhigh_length(resistance, width):
+    return body_length(resistance, width, "rhigh", RHIGH_SHEET, RHIGH_HEAD, -RHIGH_WIDTH_LOSS)
 
 
 def rsil_length(resistance, width):
-    """Body length of an unbent rsil for a resistance, heads included."""
-    resistance = classe.positive("resistance", resistance)
-    width = classe.positive("width", width)
-    body = resistance - 2 * RSIL_HEAD / width
-    if body <= 0:
-        raise classe.TargetError(f"{resistance:g} ohm is below the two heads of a {width * 1e6:g} um rsil")
-    return classe.snap(body * (width + RSIL_WIDTH_GAIN) / RSIL_SHEET)
+    return body_length(resistance, width, "rsil", RSIL_SHEET, RSIL_HEAD, RSIL_WIDTH_GAIN)
 
 
 def rsil_resistance(width, length):

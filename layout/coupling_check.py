@@ -1,4 +1,3 @@
-import argparse
 import dataclasses
 import itertools
 import math
@@ -233,13 +232,7 @@ def report(cell, pairs, out=None, err=None):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Coupling factor of every two spirals of a drawn cell.")
-    parser.add_argument("--gds", required=True)
-    parser.add_argument("--cell", required=True)
-    parser.add_argument("--netlist", required=True)
-    parser.add_argument("--routing", help="the generator's routing file (default: beside the GDS, .routing.json)")
-    args = parser.parse_args(arguments)
-    routing = args.routing or str(Path(args.gds).with_suffix(".routing.json"))
+    args, routing = trunk_check.layout_arguments("Coupling factor of every two spirals of a drawn cell.", arguments)
     try:
         pairs = check(args.gds, args.cell, args.netlist, routing)
     except CouplingError as error:

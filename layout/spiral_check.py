@@ -1,4 +1,3 @@
-import argparse
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 from bucsize import spiral  # noqa: E402
 from bucsize.spice import NetlistError  # noqa: E402
 from layout import netlist, tech  # noqa: E402
-from layout.trunk_check import TrunkError, read_layout, read_routing, touches  # noqa: E402
+from layout.trunk_check import TrunkError, layout_arguments, read_layout, read_routing, touches  # noqa: E402
 
 # a drawn value a whole grid step or more from the netlist's fails
 LIMIT = spiral.GRID
@@ -242,14 +241,8 @@ def value_text(value, unit):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Turns, width, spacing and inner diameter of every drawn spiral "
-                                                 "against its instance in the schematic netlist.")
-    parser.add_argument("--gds", required=True)
-    parser.add_argument("--cell", required=True)
-    parser.add_argument("--netlist", required=True)
-    parser.add_argument("--routing", help="the generator's routing file (default: beside the GDS, .routing.json)")
-    args = parser.parse_args(arguments)
-    routing = args.routing or str(Path(args.gds).with_suffix(".routing.json"))
+    args, routing = layout_arguments("Turns, width, spacing and inner diameter of every drawn spiral against its "
+                                     "instance in the schematic netlist.", arguments)
     try:
         results = check(args.gds, args.cell, args.netlist, routing)
     except SpiralCheckError as error:

@@ -289,14 +289,19 @@ def check(gds, cell, netlist_path, routing_path):
     return results
 
 
-def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Partial inductance of the routing in series with each spiral.")
+def layout_arguments(description, arguments=None):
+    """The arguments of a layout check, and the routing file: --routing, or the one beside the GDS."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--gds", required=True)
     parser.add_argument("--cell", required=True)
     parser.add_argument("--netlist", required=True)
     parser.add_argument("--routing", help="the generator's routing file (default: beside the GDS, .routing.json)")
     args = parser.parse_args(arguments)
-    routing = args.routing or str(Path(args.gds).with_suffix(".routing.json"))
+    return args, args.routing or str(Path(args.gds).with_suffix(".routing.json"))
+
+
+def main(arguments=None):
+    args, routing = layout_arguments("Partial inductance of the routing in series with each spiral.", arguments)
     try:
         results = check(args.gds, args.cell, args.netlist, routing)
     except TrunkError as error:
