@@ -4,7 +4,7 @@ bucsize sizes, lays out and signs off `uwb_driver`, a duty-cycled transmit drive
 
 The driver has a current-reuse first stage, an LC interstage and a cascoded class-E main stage with reactance compensation, after A Low Impedance Current-Reuse Path for UWB-PA to Improve Efficiency and Gain (Section 2). Every element value that reaches a netlist comes from a closed-form equation in the Python package `bucsize`, which writes the schematic netlists in `cells/` through jinja2 templates. Layouts are drawn by a KLayout generator from those netlists with the kit PCells, checked for RF trunk inductance, drawn spiral geometry and spiral coupling, extracted by the project's own extraction (KLayout-PEX with the spiral metal capacitance added), and judged by the sign-off tool.
 
-The whole driver `uwb_driver` is sized by `bucsize` (see the sizing notes), laid out by the same generator and signed off on its sp and supply rows after extraction. Its main stage is also kept as a cell of its own, `pa_stage`: M3 switching with M4 stacked as its cascode, the gate bypass Cg4 and bias resistor Rg4 of M4, the shunt Lp and Cp and the series Ls and Cs of the class-E load. The kit ships no inductor model, so the spirals are simulated with the project's own pi model in `models/spiral.spice`.
+The whole driver `uwb_driver` is sized by `bucsize` (see the sizing notes), laid out by the same generator and signed off on its sp, supply and settle rows after extraction. Every bench feeds vdd through a bond wire of 1 nH and 0.1 ohm, which the driver meets with a damped decoupling across vdd and an isolated feed of its first-stage load. Its main stage is also kept as a cell of its own, `pa_stage`: M3 switching with M4 stacked as its cascode, the gate bypass Cg4 and bias resistor Rg4 of M4, the shunt Lp and Cp and the series Ls and Cs of the class-E load. The kit ships no inductor model, so the spirals are simulated with the project's own pi model in `models/spiral.spice`.
 
 ## Commands
 
