@@ -26,7 +26,7 @@ The findings of the plan's design review are kept here with the test or run that
      - Charging the RF gates through Rg1 and Rg3 took 21 to 36 ns at ss, and swapping en_bias and en_rf changed nothing, so the reorder fault could not fail t_wake.
      - high
      - A keep-alive replica of at most 1 uA holds g1 and g3 at bias while disabled, the stages are cut at the gates of M2 and M4, and en_rf joins the reference to Rg1 and Rg3 through a series switch.
-     - Part 4: the wake bench over corners and mismatch, a schematic wake run of both orders, the sequence_reordered fault, and a listed miss if the reorder margin is under 4 ns.
+     - The wake bench in sign-off over corners and mismatch (``doc/wake.md``), both orders at the corners and crossings by ``scripts/wake_orders.py``, and the listed miss miss:wake:reorder_not_caught_tt, because the reorder margin at tt on the schematic is negative. The sequence_reordered fault entry waits for t_wake to pass (``signoff/pending``).
    * - R4
      - At ff, -40 C, 1.26 V and -5 dBm, M2 saw 2.28 V and the gates of M2 and M3 peaked at 1.77 V and 1.62 V, which a single pull-down switch sees as its drain-source voltage.
      - high
@@ -84,8 +84,8 @@ The cases below were raised by reading the plan. Each was run as far as the buil
      - ``benches/settle.sp`` with the rows vdd_settle and rf_out_settle, and the sp bench with the bond wire (row V1).
    * - S5
      - The 20 ns wake needs g1 and g3 precharged by the keep-alive, which holds only if vdd was on for over 1 us before EN.
-     - Not built yet. The wake bench must also start from vdd at zero, and the datasheet must state the shortest time from vdd to EN, or the block gets a fast precharge.
-     - Part 4, listed in ``signoff/pending``.
+     - The wake bench also wakes from cold: vdd ramps from 0 V over 1 us with every enable low, and EN comes 20 us after vdd reaches 1.14 V, the vdd-to-EN time of the datasheet (``doc/wake.md``). By then g1 and g3 stand within 1.7 mV of their hold at ss. Its t_wake_ns is judged by the t_wake row, which the wake from cold misses for the same slow tail as the warm wake (row V5, ``signoff/pending``).
+     - The wake from cold of ``python3 -m bucsize.wake`` in sign-off at tt, ss and ff and over the 30 mismatch samples.
 
 Review of the landed main stage
 -------------------------------
@@ -177,3 +177,13 @@ The findings below came from a reading of the whole driver as it landed (sizing,
      - high
      - A 1 ohm rsil in series with 100 pF of MIM across vdd damps the bond wire, and L4 is fed from vdd through a 5 ohm rsil into 50 pF of its own, which keeps the ripple that Lp puts on vdd off the first stage (``doc/sizing.md``, Supply feed). The sp deck and every later bench feed vdd through the bond wire.
      - ``benches/settle.sp`` in sign-off at tt, ss and ff on the extraction (rows vdd_settle and rf_out_settle of ``signoff/uwb_driver.toml``), the sp rows with the bond wire, ``tests/test_settle.py`` (decaying and sustained rings, rings just inside and past each row in both orders, a run that ends early, and the ff schematic against a run with a four times finer step) and ``tests/test_driver.py`` (the damping against the hand figure, the rsil values against a second simulation, and a least damping just over the design refused).
+   * - V3
+     - An ss wake run of 400 ns moved 0.014 dB over its last 50 ns, so a settling rule on the run itself took -15.94 dB(V) as final, 0.63 dB above a run started at the enabled operating point, and read t_wake 22.75 ns against the false final.
+     - high
+     - The final value comes from a second run that starts at the enabled operating point with the same corner, sample and carrier, and a wake run whose last 40 periods lie more than 0.1 dB from it prints ``t_wake_ns = unsettled``, which fails the row. The cold segment runs without the carrier at a 10 ns step, and the carrier starts 3.02 ns (about 12 periods) before EN.
+     - ``bucsize/wake.py`` and ``benches/wake.sp`` in sign-off (bench wake), and ``tests/test_wake.py`` (2 dB steps in both directions against the hand value, a carrier that never settles, tails just inside and past 0.1 dB, one schematic wake by two envelope methods). On the extraction no run settles yet: the tails read +0.28 to +1.21 dB at tt, ss and ff (``doc/wake.md``).
+   * - V4
+     - With en_rf at 2 ns, en_casc at 4 ns and en_bias at 6 ns after EN, the reordered sequence woke in 15.24 ns at tt, 15.50 ns at ff and 19.99 ns at ss, within the row and at ss faster than the right order.
+     - high
+     - The reorder fault patches the XSPICE sequencer and the RTL alike (``tests/faults/sequence_reordered.patch``), and both orders were run at tt, ss, ff and the two crossings on the schematic and the extraction before the fault entry. On the schematic the reordered sequence still wakes in 14.23 ns at -5 dBm at tt while the right order does not settle, so the fault would not be caught there; the [[fault]] entry waits for t_wake to pass without it. The design was not slowed.
+     - ``scripts/wake_orders.py`` (the order tables of ``doc/wake.md``), ``tests/test_controller.py`` (the patched copy asserts en_rf first in both descriptions), and the rows miss:wake:reorder_not_caught_tt and missing:fault:sequence_reordered of ``signoff/pending``.

@@ -30,7 +30,9 @@ SP_FIGURES = ("s21_4g_db", "s21_min_db", "s11_max_db", "s22_max_db", "k_min", "d
 SUPPLY_FIGURES = ("idd_on_ma", "idd_off_ua")
 SETTLE_FIGURES = ("vdd_pp_mv", "rf_out_pp_mv")
 FIGURES = {"sp.sp": SP_FIGURES, "supply.sp": SUPPLY_FIGURES, "settle.sp": SETTLE_FIGURES}
-BENCHES = sorted(path.name for path in (ROOT / "benches").glob("*.sp"))
+SIGNOFF_BENCHES = tomllib.loads((ROOT / "signoff/uwb_driver.toml").read_text())["bench"]
+# the decks that sign-off runs as they are; the wake deck is run by its own command and has tests of its own
+BENCHES = sorted(Path(entry["deck"]).name for entry in SIGNOFF_BENCHES if "deck" in entry)
 ENABLES = ("en_bias", "en_casc", "en_rf")
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)", re.M)
@@ -299,6 +301,8 @@ def test_bond_wire_of_every_bench_is_the_targets(bench):
 
 def test_every_bench_is_checked():
     assert {"sp.sp", "supply.sp", "settle.sp"} <= set(BENCHES)
+    commands = " ".join(entry["command"] for entry in SIGNOFF_BENCHES if "command" in entry)
+    assert all(name in BENCHES or f"benches/{name}" in commands.split() for name in (path.name for path in (ROOT / "benches").glob("*.sp")))
 
 
 FEED = "vsupply supply 0 {vdd}\nrbond supply bond 0.1\nlbond bond vdd 1n\n"

@@ -1,12 +1,13 @@
 # Benches
 
-The benches are plain ngspice decks in `benches/`. Each one instantiates `uwb_driver` as Xdut, takes its supply and enable levels from `{vdd}`, and prints its figures as `name = value` lines, which signoff judges against the rows. Models, temperature, corner parameters and the cell are supplied by signoff, so no deck includes them, and the same deck runs on the schematic and on the extraction.
+The benches are plain ngspice decks in `benches/`. The wake deck is run by a command of its own, which sets the parameters and the .control of its runs (`doc/wake.md`). Each one instantiates `uwb_driver` as Xdut, takes its supply and enable levels from `{vdd}`, and prints its figures as `name = value` lines, which signoff judges against the rows. Models, temperature, corner parameters and the cell are supplied by signoff, so no deck includes them, and the same deck runs on the schematic and on the extraction.
 
 | Bench | Analysis | Enables | Figures |
 |---|---|---|---|
 | sp | .sp from 1 to 12 GHz in 10 MHz steps, 50 ohm ports | held at vdd | s21_4g_db, s21_min_db, s11_max_db, s22_max_db, k_min, delta_max, gd_var_ps |
 | supply | .op enabled, then .op with every enable low | held at vdd, then low | idd_on_ma, idd_off_ua |
 | settle | .tran to 60 ns without a carrier, from the disabled operating point | stepped in the controller's order | vdd_pp_mv, rf_out_pp_mv |
+| wake | six .tran runs a point with a 4.0 GHz carrier at -20 and -5 dBm, run by `python3 -m bucsize.wake` | from the XSPICE sequencer | t_wake_ns, vds_peak_v, vgs_peak_v, vgd_peak_v, final_dbv, tail_db |
 
 ## Supply feed
 
@@ -18,7 +19,7 @@ The supply source never drives vdd directly. In every bench it feeds the node `s
 | rbond | supply to bond | 0.1 ohm |
 | lbond | bond to vdd | 1 nH |
 
-The values are those of the `[supply]` table of `design/uwb_driver.toml` (bond_inductance and bond_resistance), and `tests/test_benches.py` holds every deck in `benches/` to them. The same test requires that the bond wire is the only path from the source to vdd and that nothing but the driver is on vdd. The supply loop through L4 and Lp is therefore closed through the bond wire in every analysis, and K and |Delta| of the sp bench include it. The supply bench reads its currents at vsupply, so the drop across rbond (1.2 mV at 12 mA) is part of the reading.
+The values are those of the `[supply]` table of `design/uwb_driver.toml` (bond_inductance and bond_resistance), and `tests/test_benches.py` holds every deck in `benches/` to them (`tests/test_wake.py` the wake deck, whose vsupply ramps from {vdd_start} for the wake from cold and whose sequencer has a supply of its own). The same test requires that the bond wire is the only path from the source to vdd and that nothing but the driver is on vdd. The supply loop through L4 and Lp is therefore closed through the bond wire in every analysis, and K and |Delta| of the sp bench include it. The supply bench reads its currents at vsupply, so the drop across rbond (1.2 mV at 12 mA) is part of the reading.
 
 ## Settle bench
 

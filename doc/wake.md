@@ -1,0 +1,111 @@
+# Wake
+
+The driver is enabled in three steps by a sequencer outside the block. en_bias turns on the main reference and the cascode divider, en_casc releases the cascode gates of M2 and M4, which starts the stage currents, and en_rf joins the main reference to the gate resistors Rg1 and Rg3. While disabled, g1 and g3 are held by the keep-alive replica, so that the wake has to settle only the difference between the held and the enabled gate voltage.
+
+## Enable sequencer
+
+The sequencer runs on the 500 MHz controller clock. It is an up and down thermometer of three flip-flops, updated on the rising edge of clk:
+
+| Flip-flop | Output | Next state |
+|---|---|---|
+| b | en_bias | en or c |
+| c | en_casc | (en and b) or r |
+| r | en_rf | en and c |
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | controller clock, 500 MHz |
+| rst_n | input | active-low asynchronous reset, clears every output at once |
+| en | input | enable request |
+| en_bias, en_casc, en_rf | output | the driver's enables |
+
+When en is taken high at a clock edge, en_bias is asserted at that edge, en_casc one period later and en_rf one period after that. When en falls, the outputs are released in the reverse order (en_rf, en_casc, en_bias), one period apart. An en pulse shorter than the sequence unwinds: the outputs step back down in reverse order from wherever they had got, so that the outputs always form a thermometer code (en_rf implies en_casc, which implies en_bias). EN taken just after a clock edge is seen one period later, which is the worst phase, so en_bias follows EN by up to 2 ns and en_rf by up to 6 ns.
+
+The sequencer exists in two descriptions:
+
+| File | Description | Test |
+|---|---|---|
+| `controller/enable_seq.v` | RTL (Verilog-2005), three flip-flops with asynchronous reset | `controller/enable_seq_tb.v` in Icarus |
+| `controller/enable_seq.cir` | XSPICE subcircuit `enable_seq clk rst_n en en_bias en_casc en_rf vdd vss` from d_dff, d_and, d_or and d_inverter | one ngspice run of the vectors |
+
+Both are held to the vectors of `tests/cases/enable_sequence.csv` by `tests/test_controller.py`. A row of the file is one clock period: rst_n and en are applied 20 ps after the rising edge that opens the row, and the expected en_bias, en_casc and en_rf are read 100 ps before the next rising edge. The 46 rows cover a reset, a full enable, a hold, a full disable, en pulses of one and two periods, en falling before en_rf and rising again while the outputs unwind, a reset held for two periods during an enable, and a one-period reset with every output high. Both readers fail on a garbled row (a wrong column count or a value other than 0 or 1), a missing or wrong header, a missing or empty file and an over-long line, and name the line.
+
+In the XSPICE model the inputs switch at 0.6 V above vss (adc_bridge), the flip-flops have 20 ps from clock or reset to output, and a dac_bridge gives 50 ps edges. Each output is the bridge's 0 to 1 V level multiplied by v(vdd, vss), so the outputs follow the supply pin through a ramp from 0 V. The wake bench feeds the driver's enable pins from the model through 100 ohm each, the on-resistance of a CMOS output stage, because an ideal source on the enable gates stalls the time step at the clock edges.
+
+## Wake bench
+
+The wake bench (`benches/wake.sp`, bench `wake` of `signoff/uwb_driver.toml`) places the driver with the XSPICE sequencer, a 500 MHz clock, vdd through the bond wire (1 nH and 0.1 ohm) and a 4.0 GHz carrier from 50 ohm into a 50 ohm load. `python3 -m bucsize.wake benches/wake.sp` runs it under sign-off, which gives it the models of the corner, the mismatch sample and the netlist (schematic or extraction). Each point of a row runs six decks, all from the same deck text, so that the mismatch sample is drawn alike in each:
+
+| Run | Start | Carrier | Length | Step |
+|---|---|---|---|---|
+| final, -20 and -5 dBm | every enable held at vdd from the operating point on | from 0 s | 20 ns | 2.5 ps |
+| wake, -20 dBm | operating point with every enable low | from 0 s | 43.02 ns | 2.5 ps |
+| wake, -5 dBm | as above, then EN falls at 45.02 ns | from 0 s | 56.02 ns | 2.5 ps |
+| cold ramp | vdd from 0 V, every enable low, clock stopped, rst_n low | none | to 3.02 ns before EN | 10 ns |
+| wake from cold, -20 dBm | the node voltages at the end of the cold ramp | from 0 s | 43.02 ns | 2.5 ps |
+
+The clock rises at 1, 3, 5 ns and on. EN rises 20 ps after the edge at 3 ns (t = 3.02 ns), so the sequencer asserts en_bias at 5 ns, en_casc at 7 ns and en_rf at 9 ns, and the carrier is present for about 12 periods before EN. In the -5 dBm run EN falls at 45.02 ns, and en_rf, en_casc and en_bias fall at 47, 49 and 51 ns.
+
+The envelope of rf_out is the amplitude of the carrier over each whole period from t = 0, taken by a one-period DFT on 100 points a period. The final value is the mean envelope over the last 40 periods of the final-value run. t_wake is the time from EN to the end of the last period whose envelope lies more than 1 dB from the final value, within the 40 ns after EN. The wake run counts only if the envelope of each of its last 40 periods (the 10 ns that end 40 ns after EN) lies within 0.1 dB of the final value, and the printed tail is the largest of those deviations. Otherwise the run prints `t_wake_ns = unsettled`, which sign-off reads as no figure, so that a slow tail fails the row instead of passing it. The -5 dBm run also prints the largest drain-source, gate-source and gate-drain voltage of any MOS of the simulated netlist over the enable and the disable (vds_peak_v, vgs_peak_v, vgd_peak_v), the enable switches included, and names the device and the time in a line of its own.
+
+| Figure | Printed | Row |
+|---|---|---|
+| t_wake_ns | once for each input level and once from cold | t_wake and mc_t_wake, at most 20 ns |
+| final_dbv | the final envelope of each level, in dBV | none |
+| tail_db | the last 40 periods against the final value | none (must be within 0.1 dB for t_wake_ns) |
+| vds_peak_v | at -5 dBm | vds_wake, at most 1.5 V |
+| vgs_peak_v, vgd_peak_v | at -5 dBm | none yet |
+
+## Wake from cold
+
+The wake from cold starts from vdd at 0 V. vdd rises linearly to the corner's supply over 1 us with every enable low, rst_n low, the clock stopped and no carrier, and the run is taken at a 10 ns step until 3.02 ns before EN. The node voltages at that time are written as .ic lines, and the wake run is repeated from them with the carrier and the clock on from its start. EN comes 20 us after vdd reaches 1.14 V. This vdd-to-EN time is part of the datasheet. At ss the keep-alive brings g1 and g3 to 0.7864 V by then, 1.7 mV under their hold of 0.7881 V, and at tt to within 0.2 mV of it (cold ramp runs of the extraction on the working tree of issue 14).
+
+## Measured
+
+Sign-off run of the extraction (`signoff run signoff/uwb_driver.toml` on the tree of the commit that adds this page), tt, ss and ff:
+
+| Corner | Final at -20 dBm | Tail at -20 dBm | Final at -5 dBm | Tail at -5 dBm | Tail from cold | vds_peak_v | vgs_peak_v | vgd_peak_v |
+|---|---|---|---|---|---|---|---|---|
+| tt | -14.671 dBV | +1.199 dB | -8.860 dBV | +0.877 dB | +1.207 dB | 1.3202 V (XM2) | 1.2489 V (XMcl) | 1.2897 V (XM2) |
+| ss | -17.905 dBV | +0.679 dB | -12.214 dBV | +1.044 dB | +0.700 dB | 1.2136 V (XM2) | 1.1832 V (XMcl) | 1.2259 V (XM2) |
+| ff | -11.764 dBV | +0.571 dB | -5.875 dBV | +0.283 dB | +0.578 dB | 1.4903 V (XM2) | 1.3121 V (XMcl) | 1.3592 V (XM2) |
+
+No run settled to 0.1 dB within 40 ns of EN, so t_wake has no figure at any corner, level or start. Some period of the last 40 still stands 0.28 to 1.21 dB above the enabled final value in each run, because the keep-alive holds g1 and g3 above their enabled bias and they return through Rg1 and Rg3 with time constants of about 28 and 42 ns. Over the 30 mismatch samples at tt the tails read +0.63 to +1.89 dB, and vds_peak_v 1.3160 to 1.3489 V. The peak drain-source voltage falls on M2 after EN falls (50 to 56 ns), when the cascode gates are released while the stage still carries the carrier, and the peak gate-drain voltage on M2 before EN, with the carrier on the disabled driver. vds_wake is met at every corner, by 10 mV at ff.
+
+## Enable order
+
+Both orders through the wake bench, in order (en_bias first) and reordered (en_rf first, en_bias last, the planted fault of `tests/faults/sequence_reordered.patch`), by `python3 scripts/wake_orders.py` on the schematic of the tree of the commit that adds this page. A crossing keeps its corner's models and sheet resistances and takes the other extreme of temperature and vdd. An unsettled run gives its tail:
+
+| Case | Order | t_wake at -20 dBm (ns) | t_wake at -5 dBm (ns) |
+|---|---|---|---|
+| tt | en_bias first | unsettled (+0.83 dB) | unsettled (+0.31 dB) |
+| tt | en_rf first | unsettled (+0.10 dB) | 14.23 |
+| ss | en_bias first | unsettled (+0.29 dB) | unsettled (+0.41 dB) |
+| ss | en_rf first | unsettled (+0.34 dB) | unsettled (+0.23 dB) |
+| ff | en_bias first | unsettled (+0.46 dB) | 10.48 |
+| ff | en_rf first | unsettled (-0.88 dB) | unsettled (-0.30 dB) |
+| ff 85 C 1.14 V | en_bias first | unsettled (-0.46 dB) | unsettled (+0.14 dB) |
+| ff 85 C 1.14 V | en_rf first | unsettled (+0.54 dB) | unsettled (+0.15 dB) |
+| ss -40 C 1.26 V | en_bias first | unsettled (+0.17 dB) | unsettled (+0.23 dB) |
+| ss -40 C 1.26 V | en_rf first | unsettled (-2.31 dB) | unsettled (-0.52 dB) |
+
+On the schematic as it stands the reordered sequence comes closer to its final value than the right order at tt and settles within the row at -5 dBm (14.23 ns), so the sequence_reordered fault would not be caught at tt. Its [[fault]] entry is not in sign-off yet, because sign-off counts a fault only on a row that passes on the clean design and t_wake does not. Both are listed in `signoff/pending`.
+
+The same script on the extraction (`--netlist build/pex/uwb_driver.spice`, same tree) settles no run of either order, the reordered tt run coming closest (+0.17 dB at -20 dBm):
+
+| Case | Order | t_wake at -20 dBm (ns) | t_wake at -5 dBm (ns) |
+|---|---|---|---|
+| tt | en_bias first | unsettled (+1.20 dB) | unsettled (+0.88 dB) |
+| tt | en_rf first | unsettled (+0.17 dB) | unsettled (+0.23 dB) |
+| ss | en_bias first | unsettled (+0.68 dB) | unsettled (+1.04 dB) |
+| ss | en_rf first | unsettled (+0.53 dB) | unsettled (+0.53 dB) |
+| ff | en_bias first | unsettled (+0.57 dB) | unsettled (+0.28 dB) |
+| ff | en_rf first | unsettled (-1.03 dB) | unsettled (-0.35 dB) |
+| ff 85 C 1.14 V | en_bias first | unsettled (+0.37 dB) | unsettled (+0.63 dB) |
+| ff 85 C 1.14 V | en_rf first | unsettled (+0.81 dB) | unsettled (+0.48 dB) |
+| ss -40 C 1.26 V | en_bias first | unsettled (+0.36 dB) | unsettled (+0.39 dB) |
+| ss -40 C 1.26 V | en_rf first | unsettled (-2.93 dB) | unsettled (-1.55 dB) |
+
+## Tests
+
+`tests/test_wake.py` holds the measurement to hand values: a carrier that steps by 2 dB on a period edge, rising and falling, wakes exactly at the step, and a step inside a period within that period. A carrier that never settles, tails just inside and past 0.1 dB and single periods just inside and past 1 dB are judged as the rules above say. The one-period DFT takes the fundamental of a carrier with a third harmonic while the peak of each period takes 0.9 of it, as the hand value of sin x + 0.1 sin 3x. A garbled waveform, a final-value run shorter than 40 periods or without a carrier, garbled or missing tables, a netlist without the driver, another port count and missing inputs fail. The peak picks the worse of two devices in either order. One schematic wake at tt is measured by the DFT envelope and by the half peak-to-peak of each period: the two envelopes agree within 0.5 dB once the stages are on, and the times at which each stays within 1 dB of its own last 40 periods agree within 1.5 ns. `tests/test_controller.py` holds both sequencer descriptions to the vectors and applies the reorder patch to a copy, whose XSPICE model and RTL then assert en_rf first.
