@@ -7,9 +7,10 @@ vsupply supply 0 pwl(0 {vdd_start} {ramp} {vdd})
 rbond supply bond 0.1
 lbond bond vdd 1n
 
-* enable controller on a 500 MHz clock, with a supply of its own that ramps with vdd
+* enable controller on a 500 MHz clock, with a supply of its own that ramps with vdd; the driver has no en_win
+* pin, so the window output seq_win drives nothing
 .include ../controller/enable_seq.cir
-Xseq clk rst_n en seq_bias seq_casc seq_rf logic 0 enable_seq
+Xseq clk rst_n en seq_bias seq_casc seq_rf seq_win logic 0 enable_seq
 vlogic logic 0 pwl(0 {vdd_start} {ramp} {vdd})
 vclk clk 0 pulse(0 {vdd} {clock_start} 50p 50p 950p 2n)
 vrst rst_n 0 pwl(0 0 {reset_end} 0 {reset_end + 50p} {vdd})

@@ -6,7 +6,8 @@ module enable_seq_tb;
     localparam APPLY = 0.02;
     localparam SAMPLE = 0.1;
     localparam WIDTH = 256;
-    localparam HEADER = "rst_n,en,en_bias,en_casc,en_rf";
+    localparam HEADER = "rst_n,en,en_bias,en_casc,en_rf,en_win";
+    localparam COLUMNS = 6;
     localparam TAB = 8'd9;
     localparam NEWLINE = 8'd10;
     localparam RETURN = 8'd13;
@@ -17,6 +18,7 @@ module enable_seq_tb;
     wire en_bias;
     wire en_casc;
     wire en_rf;
+    wire en_win;
 
     enable_seq dut (
         .clk(clk),
@@ -24,14 +26,15 @@ module enable_seq_tb;
         .en(en),
         .en_bias(en_bias),
         .en_casc(en_casc),
-        .en_rf(en_rf)
+        .en_rf(en_rf),
+        .en_win(en_win)
     );
 
     reg [8*1024-1:0] path;
     reg [8*WIDTH-1:0] line;
     reg [7:0] char;
-    reg [4:0] values;
-    reg [2:0] expected;
+    reg [COLUMNS-1:0] values;
+    reg [COLUMNS-3:0] expected;
     reg header_seen;
     reg has_text;
     reg is_comment;
@@ -56,7 +59,7 @@ module enable_seq_tb;
             fields = 1;
             digits = 0;
             bad_value = 1'b0;
-            values = 5'b0;
+            values = {COLUMNS{1'b0}};
             for (index = length - 1; index >= 0; index = index - 1) begin
                 char = line[8*index +: 8];
                 if (char == ",") begin
@@ -65,8 +68,8 @@ module enable_seq_tb;
                     fields = fields + 1;
                     digits = 0;
                 end else if (char == "0" || char == "1") begin
-                    if (fields <= 5)
-                        values[5 - fields] = (char == "1");
+                    if (fields <= COLUMNS)
+                        values[COLUMNS - fields] = (char == "1");
                     digits = digits + 1;
                 end else if (!blank(char)) begin
                     bad_value = 1'b1;
@@ -129,24 +132,26 @@ module enable_seq_tb;
                         header_seen = 1'b1;
                     end else begin
                         parse_row;
-                        if (fields != 5)
-                            $fatal(1, "FAIL line %0d: %0d columns, 5 expected in '%0s'", number, fields, line);
+                        if (fields != COLUMNS)
+                            $fatal(1, "FAIL line %0d: %0d columns, %0d expected in '%0s'", number, fields, COLUMNS,
+                                   line);
                         if (bad_value)
                             $fatal(1, "FAIL line %0d: a value other than 0 or 1 in '%0s'", number, line);
 
                         // one period, inputs just after the edge, outputs read just before the next
                         clk = 1'b1;
                         #(APPLY);
-                        rst_n = values[4];
-                        en = values[3];
-                        expected = values[2:0];
+                        rst_n = values[COLUMNS-1];
+                        en = values[COLUMNS-2];
+                        expected = values[COLUMNS-3:0];
                         #(PERIOD / 2 - APPLY);
                         clk = 1'b0;
                         #(PERIOD / 2 - SAMPLE);
                         rows = rows + 1;
-                        if ({en_bias, en_casc, en_rf} !== expected) begin
-                            $display("FAIL line %0d: en_bias en_casc en_rf read %b %b %b, expected %b %b %b", number,
-                                     en_bias, en_casc, en_rf, expected[2], expected[1], expected[0]);
+                        if ({en_bias, en_casc, en_rf, en_win} !== expected) begin
+                            $display("FAIL line %0d: en_bias en_casc en_rf en_win read %b %b %b %b,", number,
+                                     en_bias, en_casc, en_rf, en_win, " expected %b %b %b %b", expected[3],
+                                     expected[2], expected[1], expected[0]);
                             mismatches = mismatches + 1;
                         end
                         #(SAMPLE);

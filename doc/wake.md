@@ -4,13 +4,17 @@ The driver is enabled in three steps by a sequencer outside the block. en_bias t
 
 ## Enable sequencer
 
-The sequencer runs on the 500 MHz controller clock. It is an up and down thermometer of three flip-flops, updated on the rising edge of clk:
+The sequencer runs on the 500 MHz controller clock. It is an up and down thermometer of three flip-flops, updated on the rising edge of clk, and a window chain of two more that times en_win:
 
 | Flip-flop | Output | Next state |
 |---|---|---|
 | b | en_bias | en or c |
 | c | en_casc | (en and b) or r |
 | r | en_rf | en and c |
+| w1 | | en_rf |
+| w2 | | w1 and en_rf |
+
+en_win is en_rf and not w2, so the window opens at the en_rf edge and closes two clock periods (4 ns) later. It falls at once with en_rf, and every stage of the chain is cleared while en_rf is low, so that en_rf low for a single period still opens a whole window when it returns. The RTL takes the length as the parameter WINDOW (2 by default).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -18,6 +22,7 @@ The sequencer runs on the 500 MHz controller clock. It is an up and down thermom
 | rst_n | input | active-low asynchronous reset, clears every output at once |
 | en | input | enable request |
 | en_bias, en_casc, en_rf | output | the driver's enables |
+| en_win | output | the wake window; the driver has no en_win pin yet, so the wake bench leaves it open |
 
 When en is taken high at a clock edge, en_bias is asserted at that edge, en_casc one period later and en_rf one period after that. When en falls, the outputs are released in the reverse order (en_rf, en_casc, en_bias), one period apart. An en pulse shorter than the sequence unwinds: the outputs step back down in reverse order from wherever they had got, so that the outputs always form a thermometer code (en_rf implies en_casc, which implies en_bias). EN taken just after a clock edge is seen one period later, which is the worst phase, so en_bias follows EN by up to 2 ns and en_rf by up to 6 ns.
 
@@ -25,10 +30,10 @@ The sequencer exists in two descriptions:
 
 | File | Description | Test |
 |---|---|---|
-| `controller/enable_seq.v` | RTL (Verilog-2005), three flip-flops with asynchronous reset | `controller/enable_seq_tb.v` in Icarus |
-| `controller/enable_seq.cir` | XSPICE subcircuit `enable_seq clk rst_n en en_bias en_casc en_rf vdd vss` from d_dff, d_and, d_or and d_inverter | one ngspice run of the vectors |
+| `controller/enable_seq.v` | RTL (Verilog-2005), five flip-flops with asynchronous reset | `controller/enable_seq_tb.v` in Icarus |
+| `controller/enable_seq.cir` | XSPICE subcircuit `enable_seq clk rst_n en en_bias en_casc en_rf en_win vdd vss` from d_dff, d_and, d_or and d_inverter, with a fixed window chain of two | one ngspice run of the vectors |
 
-Both are held to the vectors of `tests/cases/enable_sequence.csv` by `tests/test_controller.py`. A row of the file is one clock period: rst_n and en are applied 20 ps after the rising edge that opens the row, and the expected en_bias, en_casc and en_rf are read 100 ps before the next rising edge. The 46 rows cover a reset, a full enable, a hold, a full disable, en pulses of one and two periods, en falling before en_rf and rising again while the outputs unwind, a reset held for two periods during an enable, and a one-period reset with every output high. Both readers fail on a garbled row (a wrong column count or a value other than 0 or 1), a missing or wrong header, a missing or empty file and an over-long line, and name the line.
+Both are held to the vectors of `tests/cases/enable_sequence.csv` by `tests/test_controller.py`. A row of the file is one clock period: rst_n and en are applied 20 ps after the rising edge that opens the row, and the expected en_bias, en_casc, en_rf and en_win are read 100 ps before the next rising edge. The 65 rows cover a reset, a full enable with the window opening and running out, a hold, a full disable, en pulses of one and two periods, en falling before en_rf and rising again while the outputs unwind, en falling while the window is open, a reset while the window is open, a second enable after a disable, en low for one period with every output high, and a one-period reset with every output high. A test also derives en_win from en_rf over every row, so that the vectors cannot drift from the window rule, and holds the RTL's WINDOW, the chain of the XSPICE model and the vectors to the same length. Both readers fail on a garbled row (a wrong column count or a value other than 0 or 1), a missing or wrong header, a missing or empty file and an over-long line, and name the line.
 
 In the XSPICE model the inputs switch at 0.6 V above vss (adc_bridge), the flip-flops have 20 ps from clock or reset to output, and a dac_bridge gives 50 ps edges. Each output is the bridge's 0 to 1 V level multiplied by v(vdd, vss), so the outputs follow the supply pin through a ramp from 0 V. The wake bench feeds the driver's enable pins from the model through 100 ohm each, the on-resistance of a CMOS output stage, because an ideal source on the enable gates stalls the time step at the clock edges.
 
@@ -108,4 +113,4 @@ The same script on the extraction (`--netlist build/pex/uwb_driver.spice`, same 
 
 ## Tests
 
-`tests/test_wake.py` holds the measurement to hand values: a carrier that steps by 2 dB on a period edge, rising and falling, wakes exactly at the step, and a step inside a period within that period. A carrier that never settles, tails just inside and past 0.1 dB and single periods just inside and past 1 dB are judged as the rules above say. The one-period DFT takes the fundamental of a carrier with a third harmonic while the peak of each period takes 0.9 of it, as the hand value of sin x + 0.1 sin 3x. A garbled waveform, a final-value run shorter than 40 periods or without a carrier, garbled or missing tables, a netlist without the driver, another port count and missing inputs fail. The peak picks the worse of two devices in either order. One schematic wake at tt is measured by the DFT envelope and by the half peak-to-peak of each period: the two envelopes agree within 0.5 dB once the stages are on, and the times at which each stays within 1 dB of its own last 40 periods agree within 1.5 ns. `tests/test_controller.py` holds both sequencer descriptions to the vectors and applies the reorder patch to a copy, whose XSPICE model and RTL then assert en_rf first.
+`tests/test_wake.py` holds the measurement to hand values: a carrier that steps by 2 dB on a period edge, rising and falling, wakes exactly at the step, and a step inside a period within that period. A carrier that never settles, tails just inside and past 0.1 dB and single periods just inside and past 1 dB are judged as the rules above say. The one-period DFT takes the fundamental of a carrier with a third harmonic while the peak of each period takes 0.9 of it, as the hand value of sin x + 0.1 sin 3x. A garbled waveform, a final-value run shorter than 40 periods or without a carrier, garbled or missing tables, a netlist without the driver, another port count and missing inputs fail. The peak picks the worse of two devices in either order. One schematic wake at tt is measured by the DFT envelope and by the half peak-to-peak of each period: the two envelopes agree within 0.5 dB once the stages are on, and the times at which each stays within 1 dB of its own last 40 periods agree within 1.5 ns. `tests/test_controller.py` holds both sequencer descriptions to the vectors and applies the reorder patch to a copy, whose XSPICE model and RTL then assert en_rf first, with en_win following the pin en_rf.
