@@ -25,11 +25,13 @@ T_EN = 3.02e-9
 WAKE_SPAN = 40e-9
 T_DIS = 45.02e-9
 DISABLE_SPAN = 11e-9
-FINAL_SPAN = 20e-9
+FINAL_SPAN = 40e-9
 
 BAND_DB = 1.0
 TAIL_DB = 0.1
 TAIL_PERIODS = 40
+# the final-value run itself must have settled: its last 40 periods against the 40 before them
+FINAL_DRIFT_DB = 0.05
 
 # wake from cold: vdd ramps from 0 with every enable low and no carrier, at a coarse step, and EN counts from the
 # time vdd reaches the least supply
@@ -60,6 +62,7 @@ class Wake:
     final: float
     tail_db: float
     t_wake: float = None
+    drift_db: float = 0.0
 
 
 def amplitude(level_dbm, resistance=SOURCE_RESISTANCE):
@@ -110,13 +113,15 @@ def peak_envelope(time, volts, start=0.0, period=PERIOD):
 
 
 def final_value(amplitudes, count=TAIL_PERIODS):
+    """Mean envelope of the last count periods, and its drift in dB from the count periods before them."""
     amplitudes = np.asarray(amplitudes, float)
-    if len(amplitudes) < count:
-        raise WakeError(f"the final-value run holds {len(amplitudes)} carrier periods, fewer than {count}")
+    if len(amplitudes) < 2 * count:
+        raise WakeError(f"the final-value run holds {len(amplitudes)} carrier periods, fewer than {2 * count}")
     final = float(np.mean(amplitudes[-count:]))
-    if not final > 0:
+    before = float(np.mean(amplitudes[-2 * count:-count]))
+    if not (final > 0 and before > 0):
         raise WakeError("the final-value run has no carrier at its output")
-    return final
+    return final, 20 * math.log10(final / before)
 
 
 def wake_time(starts, amplitudes, final, t_en, period=PERIOD, band_db=BAND_DB, tail_db=TAIL_DB, count=TAIL_PERIODS):
@@ -312,11 +317,25 @@ class Bench:
         return spice.number(match[1])
 
 
+def settle(final, starts, amplitudes, t_en=T_EN):
+    """The wake against a final-value run's (value, drift): a drifting final value gives no t_wake either."""
+    value, drift = final
+    result = wake_time(starts, amplitudes, value, t_en)
+    result.drift_db = drift
+    if not abs(drift) <= FINAL_DRIFT_DB:
+        result.t_wake = None
+    return result
+
+
 def judge(level_dbm, final, starts, amplitudes, label):
-    result = wake_time(starts, amplitudes, final, T_EN)
+    """Prints the figures of one wake against its final value, a (value, drift) pair of the final-value run."""
+    result = settle(final, starts, amplitudes)
+    final, drift = final
     shown = "unsettled" if result.t_wake is None else f"{result.t_wake * 1e9:.3f} ns"
-    print(f"{label} at {level_dbm:g} dBm: final {20 * math.log10(final):.3f} dBV, tail {result.tail_db:+.3f} dB, t_wake {shown}")
+    print(f"{label} at {level_dbm:g} dBm: final {20 * math.log10(final):.3f} dBV drifting {drift:+.3f} dB, "
+          f"tail {result.tail_db:+.3f} dB, t_wake {shown}")
     print(f"final_dbv = {20 * math.log10(final):.4f}")
+    print(f"final_drift_db = {drift:.4f}")
     print(f"tail_db = {result.tail_db:.4f}")
     print("t_wake_ns = " + ("unsettled" if result.t_wake is None else f"{result.t_wake * 1e9:.4f}"))
     return result

@@ -49,7 +49,7 @@ def one(work, netlist, name, reordered):
     for level in wake.LEVELS_DBM:
         final = bench.final(level)
         starts, amplitudes, _ = bench.wake(level, name=f"wake{int(level)}")
-        result = wake.wake_time(starts, amplitudes, final, wake.T_EN)
+        result = wake.settle(final, starts, amplitudes)
         row.append("unsettled ({:+.2f} dB)".format(result.tail_db) if result.t_wake is None else f"{result.t_wake * 1e9:.2f}")
     return name, reordered, row
 

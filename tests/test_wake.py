@@ -116,18 +116,31 @@ def test_band_just_inside_and_past_1_db(off_db, counted):
     assert result.t_wake == pytest.approx((31 if counted else 10) * PERIOD - 2 * PERIOD)
 
 
-def test_final_value_is_the_mean_of_the_last_40_periods():
-    amplitudes = np.concatenate([np.zeros(20), np.full(20, 1.0), np.full(20, 3.0)])
-    assert wake.final_value(amplitudes) == pytest.approx(2.0)
+def test_final_value_is_the_mean_of_the_last_40_periods_with_its_drift():
+    amplitudes = np.concatenate([np.zeros(10), np.full(50, 1.0), np.full(20, 1.0), np.full(20, 3.0)])
+    final, drift = wake.final_value(amplitudes)
+    assert final == pytest.approx(2.0)
+    assert drift == pytest.approx(20 * math.log10(2.0))
 
 
 @pytest.mark.parametrize("amplitudes, message", [
-    (np.full(39, 1.0), "fewer than 40"),
-    (np.zeros(40), "no carrier"),
+    (np.full(79, 1.0), "fewer than 80"),
+    (np.zeros(80), "no carrier"),
 ])
-def test_final_value_without_40_periods_or_carrier_fails(amplitudes, message):
+def test_final_value_without_80_periods_or_carrier_fails(amplitudes, message):
     with pytest.raises(WakeError, match=message):
         wake.final_value(amplitudes)
+
+
+@pytest.mark.parametrize("drift_db, settled", [(0.049, True), (0.051, False), (-0.049, True), (-0.051, False)])
+def test_final_value_run_that_drifts_past_its_limit_gives_no_wake(drift_db, settled):
+    amplitudes = np.concatenate([np.full(40, FINAL * 10 ** (-drift_db / 20)), np.full(40, FINAL)])
+    final = wake.final_value(amplitudes)
+    assert final[1] == pytest.approx(drift_db)
+    awake = np.concatenate([np.zeros(10), np.full(70, FINAL)])
+    result = wake.settle(final, np.arange(80) * PERIOD, awake, t_en=0.0)
+    assert (result.t_wake is not None) == settled
+    assert result.drift_db == pytest.approx(drift_db)
 
 
 @pytest.mark.parametrize("time, volts, message", [
@@ -154,10 +167,11 @@ def test_wake_without_40_periods_or_a_final_value_fails():
 
 def test_unsettled_wake_prints_no_number(capsys):
     amplitudes = np.full(80, FINAL * 2)
-    wake.judge(-20, FINAL, np.arange(80) * PERIOD, amplitudes, "wake")
+    wake.judge(-20, (FINAL, 0.0), np.arange(80) * PERIOD, amplitudes, "wake")
     printed = capsys.readouterr().out
     assert re.search(r"(?m)^t_wake_ns = unsettled$", printed)
     assert re.search(r"(?m)^tail_db = 6\.0206$", printed)
+    assert re.search(r"(?m)^final_drift_db = 0\.0000$", printed)
 
 
 # peaks
@@ -292,8 +306,8 @@ def test_schematic_wake_by_two_envelope_methods(schematic_wake):
     assert np.max(np.abs(20 * np.log10(peaks[awake] / amplitudes[awake]))) < 0.5
     # each method against its own last 40 periods and with the tail held to the band only, because the schematic has
     # not settled to 0.1 dB within the run
-    by_dft = wake.wake_time(starts, amplitudes, wake.final_value(amplitudes), T_EN, tail_db=wake.BAND_DB)
-    by_peak = wake.wake_time(starts, peaks, wake.final_value(peaks), T_EN, tail_db=wake.BAND_DB)
+    by_dft = wake.wake_time(starts, amplitudes, wake.final_value(amplitudes)[0], T_EN, tail_db=wake.BAND_DB)
+    by_peak = wake.wake_time(starts, peaks, wake.final_value(peaks)[0], T_EN, tail_db=wake.BAND_DB)
     assert by_dft.t_wake > 5e-9
     # the harmonics change while the bias settles, so the two envelopes cross 1 dB a few periods apart
     assert by_peak.t_wake == pytest.approx(by_dft.t_wake, abs=1.5e-9)

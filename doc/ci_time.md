@@ -18,11 +18,11 @@ The wake bench runs six ngspice decks at every point of its rows (3 corners and 
 
 | Run | Simulated | CPU |
 |---|---|---|
-| final, -20 dBm | 20 ns at 2.5 ps | 3.4 s |
-| final, -5 dBm | 20 ns at 2.5 ps | 4.4 s |
+| final, -20 dBm | 40 ns at 2.5 ps | 6.6 s |
+| final, -5 dBm | 40 ns at 2.5 ps | 5.7 s |
 | wake, -20 dBm | 43.02 ns at 2.5 ps | 6.0 s |
 | wake, -5 dBm, with the disable and every device's nets saved | 56.02 ns at 2.5 ps | 10.0 s |
 | cold ramp | 21 us at 10 ns | 1.2 s |
 | wake from cold, -20 dBm | 43.02 ns at 2.5 ps | 7.0 s |
 
-Every run stays under the 40 s of one core that the plan allows for a wake run, and one point takes about 32 s. The 33 points of t_wake, vds_wake and mc_t_wake take about 18 CPU-minutes, which made the spec check of a whole `signoff run` take 332 s on 4 cores (`taskset -c 4-7`).
+Every run stays under the 40 s of one core that the plan allows for a wake run, and one point takes about 37 s. The final-value runs were timed after they grew from 20 to 40 ns, the others at 20 ns. The 33 points of t_wake, vds_wake and mc_t_wake take about 20 CPU-minutes, which made the spec check of a whole `signoff run` take 260 s on 6 cores (`taskset -c 0-5`).

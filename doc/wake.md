@@ -43,7 +43,7 @@ The wake bench (`benches/wake.sp`, bench `wake` of `signoff/uwb_driver.toml`) pl
 
 | Run | Start | Carrier | Length | Step |
 |---|---|---|---|---|
-| final, -20 and -5 dBm | every enable held at vdd from the operating point on | from 0 s | 20 ns | 2.5 ps |
+| final, -20 and -5 dBm | every enable held at vdd and the window closed from the operating point on | from 0 s | 40 ns | 2.5 ps |
 | wake, -20 dBm | operating point with every enable low | from 0 s | 43.02 ns | 2.5 ps |
 | wake, -5 dBm | as above, then EN falls at 45.02 ns | from 0 s | 56.02 ns | 2.5 ps |
 | cold ramp | vdd from 0 V, every enable low, clock stopped, rst_n low | none | to 3.02 ns before EN | 10 ns |
@@ -51,12 +51,13 @@ The wake bench (`benches/wake.sp`, bench `wake` of `signoff/uwb_driver.toml`) pl
 
 The clock rises at 1, 3, 5 ns and on. EN rises 20 ps after the edge at 3 ns (t = 3.02 ns), so the sequencer asserts en_bias at 5 ns, en_casc at 7 ns and en_rf at 9 ns, and the carrier is present for about 12 periods before EN. In the -5 dBm run EN falls at 45.02 ns, and en_rf, en_casc and en_bias fall at 47, 49 and 51 ns.
 
-The envelope of rf_out is the amplitude of the carrier over each whole period from t = 0, taken by a one-period DFT on 100 points a period. The final value is the mean envelope over the last 40 periods of the final-value run. t_wake is the time from EN to the end of the last period whose envelope lies more than 1 dB from the final value, within the 40 ns after EN. The wake run counts only if the envelope of each of its last 40 periods (the 10 ns that end 40 ns after EN) lies within 0.1 dB of the final value, and the printed tail is the largest of those deviations. Otherwise the run prints `t_wake_ns = unsettled`, which sign-off reads as no figure, so that a slow tail fails the row instead of passing it. The -5 dBm run also prints the largest drain-source, gate-source and gate-drain voltage of any MOS of the simulated netlist over the enable and the disable (vds_peak_v, vgs_peak_v, vgd_peak_v), the enable switches included, and names the device and the time in a line of its own.
+The envelope of rf_out is the amplitude of the carrier over each whole period from t = 0, taken by a one-period DFT on 100 points a period. The final value is the mean envelope over the last 40 periods of the final-value run. That run must itself have settled: its last 40 periods may differ from the 40 before them by at most 0.05 dB, or the wake against it prints no t_wake either, and the drift is printed as final_drift_db. In a schematic probe of a driver with a wake window (the design kept on the branch wake-window, not on main), a 20 ns final-value run read 0.08 dB above a 40 ns one at ss, -40 C and 1.26 V with -5 dBm, which is why the run lasts 40 ns. t_wake is the time from EN to the end of the last period whose envelope lies more than 1 dB from the final value, within the 40 ns after EN. The wake run counts only if the envelope of each of its last 40 periods (the 10 ns that end 40 ns after EN) lies within 0.1 dB of the final value, and the printed tail is the largest of those deviations. Otherwise the run prints `t_wake_ns = unsettled`, which sign-off reads as no figure, so that a slow tail fails the row instead of passing it. The -5 dBm run also prints the largest drain-source, gate-source and gate-drain voltage of any MOS of the simulated netlist over the enable and the disable (vds_peak_v, vgs_peak_v, vgd_peak_v), the enable switches included, and names the device and the time in a line of its own.
 
 | Figure | Printed | Row |
 |---|---|---|
 | t_wake_ns | once for each input level and once from cold | t_wake and mc_t_wake, at most 20 ns |
 | final_dbv | the final envelope of each level, in dBV | none |
+| final_drift_db | the last 40 periods of the final-value run against the 40 before them | none (must be within 0.05 dB for t_wake_ns) |
 | tail_db | the last 40 periods against the final value | none (must be within 0.1 dB for t_wake_ns) |
 | vds_peak_v | at -5 dBm | vds_wake, at most 1.5 V |
 | vgs_peak_v, vgd_peak_v | at -5 dBm | none yet |
@@ -67,50 +68,52 @@ The wake from cold starts from vdd at 0 V. vdd rises linearly to the corner's su
 
 ## Measured
 
-Sign-off run of the extraction (`signoff run signoff/uwb_driver.toml` on the tree of the commit that adds this page), tt, ss and ff:
+Sign-off run of the extraction (`signoff run signoff/uwb_driver.toml` on the tree that runs the final value for 40 ns), tt, ss and ff:
 
 | Corner | Final at -20 dBm | Tail at -20 dBm | Final at -5 dBm | Tail at -5 dBm | Tail from cold | vds_peak_v | vgs_peak_v | vgd_peak_v |
 |---|---|---|---|---|---|---|---|---|
-| tt | -14.671 dBV | +1.199 dB | -8.860 dBV | +0.877 dB | +1.207 dB | 1.3202 V (XM2) | 1.2489 V (XMcl) | 1.2897 V (XM2) |
-| ss | -17.905 dBV | +0.679 dB | -12.214 dBV | +1.044 dB | +0.700 dB | 1.2136 V (XM2) | 1.1832 V (XMcl) | 1.2259 V (XM2) |
-| ff | -11.764 dBV | +0.571 dB | -5.875 dBV | +0.283 dB | +0.578 dB | 1.4903 V (XM2) | 1.3121 V (XMcl) | 1.3592 V (XM2) |
+| tt | -14.653 dBV | +1.182 dB | -8.888 dBV | +0.905 dB | +1.190 dB | 1.3202 V (XM2) | 1.2489 V (XMcl) | 1.2897 V (XM2) |
+| ss | -17.897 dBV | +0.671 dB | -12.232 dBV | +1.062 dB | +0.692 dB | 1.2136 V (XM2) | 1.1832 V (XMcl) | 1.2259 V (XM2) |
+| ff | -11.727 dBV | +0.534 dB | -5.911 dBV | +0.319 dB | +0.541 dB | 1.4903 V (XM2) | 1.3121 V (XMcl) | 1.3592 V (XM2) |
 
-No run settled to 0.1 dB within 40 ns of EN, so t_wake has no figure at any corner, level or start. Some period of the last 40 still stands 0.28 to 1.21 dB above the enabled final value in each run, because the keep-alive holds g1 and g3 above their enabled bias and they return through Rg1 and Rg3 with time constants of about 28 and 42 ns. Over the 30 mismatch samples at tt the tails read +0.63 to +1.89 dB, and vds_peak_v 1.3160 to 1.3489 V. The peak drain-source voltage falls on M2 after EN falls (50 to 56 ns), when the cascode gates are released while the stage still carries the carrier, and the peak gate-drain voltage on M2 before EN, with the carrier on the disabled driver. vds_wake is met at every corner, by 10 mV at ff.
+The final-value runs drifted by at most 0.017 dB (ff, -20 dBm) between their last two sets of 40 periods.
+
+No run settled to 0.1 dB within 40 ns of EN, so t_wake has no figure at any corner, level or start. Some period of the last 40 still stands 0.32 to 1.19 dB above the enabled final value in each run, because the keep-alive holds g1 and g3 above their enabled bias and they return through Rg1 and Rg3 with time constants of about 28 and 42 ns. Over the 30 mismatch samples at tt the tails read +0.66 to +1.87 dB (final-value drifts within 0.014 dB), and vds_peak_v 1.3160 to 1.3489 V. The peak drain-source voltage falls on M2 after EN falls (50 to 56 ns), when the cascode gates are released while the stage still carries the carrier, and the peak gate-drain voltage on M2 before EN, with the carrier on the disabled driver. vds_wake is met at every corner, by 10 mV at ff.
 
 ## Enable order
 
-Both orders through the wake bench, in order (en_bias first) and reordered (en_rf first, en_bias last, the planted fault of `tests/faults/sequence_reordered.patch`), by `python3 scripts/wake_orders.py` on the schematic of the tree of the commit that adds this page. A crossing keeps its corner's models and sheet resistances and takes the other extreme of temperature and vdd. An unsettled run gives its tail:
+Both orders through the wake bench, in order (en_bias first) and reordered (en_rf first, en_bias last, the planted fault of `tests/faults/sequence_reordered.patch`), by `python3 scripts/wake_orders.py` on the schematic of the tree that runs the final value for 40 ns. A crossing keeps its corner's models and sheet resistances and takes the other extreme of temperature and vdd. An unsettled run gives its tail, and a run counts as settled only against a final-value run that drifted by 0.05 dB or less:
 
 | Case | Order | t_wake at -20 dBm (ns) | t_wake at -5 dBm (ns) |
 |---|---|---|---|
-| tt | en_bias first | unsettled (+0.83 dB) | unsettled (+0.31 dB) |
-| tt | en_rf first | unsettled (+0.10 dB) | 14.23 |
-| ss | en_bias first | unsettled (+0.29 dB) | unsettled (+0.41 dB) |
-| ss | en_rf first | unsettled (+0.34 dB) | unsettled (+0.23 dB) |
-| ff | en_bias first | unsettled (+0.46 dB) | 10.48 |
-| ff | en_rf first | unsettled (-0.88 dB) | unsettled (-0.30 dB) |
-| ff 85 C 1.14 V | en_bias first | unsettled (-0.46 dB) | unsettled (+0.14 dB) |
-| ff 85 C 1.14 V | en_rf first | unsettled (+0.54 dB) | unsettled (+0.15 dB) |
-| ss -40 C 1.26 V | en_bias first | unsettled (+0.17 dB) | unsettled (+0.23 dB) |
-| ss -40 C 1.26 V | en_rf first | unsettled (-2.31 dB) | unsettled (-0.52 dB) |
+| tt | en_bias first | unsettled (+0.79 dB) | unsettled (+0.22 dB) |
+| tt | en_rf first | 16.48 | 14.48 |
+| ss | en_bias first | unsettled (+0.26 dB) | unsettled (+0.39 dB) |
+| ss | en_rf first | unsettled (+0.31 dB) | unsettled (+0.20 dB) |
+| ff | en_bias first | unsettled (+0.42 dB) | unsettled (-0.13 dB) |
+| ff | en_rf first | unsettled (-0.92 dB) | unsettled (-0.38 dB) |
+| ff 85 C 1.14 V | en_bias first | unsettled (-0.49 dB) | unsettled (+0.10 dB) |
+| ff 85 C 1.14 V | en_rf first | unsettled (+0.51 dB) | unsettled (+0.12 dB) |
+| ss -40 C 1.26 V | en_bias first | unsettled (+0.13 dB) | unsettled (+0.23 dB) |
+| ss -40 C 1.26 V | en_rf first | unsettled (-2.35 dB) | unsettled (-0.52 dB) |
 
-On the schematic as it stands the reordered sequence comes closer to its final value than the right order at tt and settles within the row at -5 dBm (14.23 ns), so the sequence_reordered fault would not be caught at tt. Its [[fault]] entry is not in sign-off yet, because sign-off counts a fault only on a row that passes on the clean design and t_wake does not. Both are listed in `signoff/pending`.
+On the schematic as it stands the reordered sequence settles within the row at tt at both levels (16.48 and 14.48 ns) while the right order does not settle, so the sequence_reordered fault would not be caught at tt. Its [[fault]] entry is not in sign-off yet, because sign-off counts a fault only on a row that passes on the clean design and t_wake does not. Both are listed in `signoff/pending`.
 
-The same script on the extraction (`--netlist build/pex/uwb_driver.spice`, same tree) settles no run of either order, the reordered tt run coming closest (+0.17 dB at -20 dBm):
+The same script on the extraction (`--netlist build/pex/uwb_driver.spice`, same tree) settles no run of either order, the reordered tt run coming closest (+0.15 dB at -20 dBm):
 
 | Case | Order | t_wake at -20 dBm (ns) | t_wake at -5 dBm (ns) |
 |---|---|---|---|
-| tt | en_bias first | unsettled (+1.20 dB) | unsettled (+0.88 dB) |
-| tt | en_rf first | unsettled (+0.17 dB) | unsettled (+0.23 dB) |
-| ss | en_bias first | unsettled (+0.68 dB) | unsettled (+1.04 dB) |
-| ss | en_rf first | unsettled (+0.53 dB) | unsettled (+0.53 dB) |
-| ff | en_bias first | unsettled (+0.57 dB) | unsettled (+0.28 dB) |
-| ff | en_rf first | unsettled (-1.03 dB) | unsettled (-0.35 dB) |
-| ff 85 C 1.14 V | en_bias first | unsettled (+0.37 dB) | unsettled (+0.63 dB) |
-| ff 85 C 1.14 V | en_rf first | unsettled (+0.81 dB) | unsettled (+0.48 dB) |
-| ss -40 C 1.26 V | en_bias first | unsettled (+0.36 dB) | unsettled (+0.39 dB) |
-| ss -40 C 1.26 V | en_rf first | unsettled (-2.93 dB) | unsettled (-1.55 dB) |
+| tt | en_bias first | unsettled (+1.18 dB) | unsettled (+0.90 dB) |
+| tt | en_rf first | unsettled (+0.15 dB) | unsettled (+0.26 dB) |
+| ss | en_bias first | unsettled (+0.67 dB) | unsettled (+1.06 dB) |
+| ss | en_rf first | unsettled (+0.53 dB) | unsettled (+0.55 dB) |
+| ff | en_bias first | unsettled (+0.53 dB) | unsettled (+0.32 dB) |
+| ff | en_rf first | unsettled (-1.07 dB) | unsettled (-0.32 dB) |
+| ff 85 C 1.14 V | en_bias first | unsettled (+0.35 dB) | unsettled (+0.65 dB) |
+| ff 85 C 1.14 V | en_rf first | unsettled (+0.78 dB) | unsettled (+0.50 dB) |
+| ss -40 C 1.26 V | en_bias first | unsettled (+0.34 dB) | unsettled (+0.43 dB) |
+| ss -40 C 1.26 V | en_rf first | unsettled (-2.95 dB) | unsettled (-1.51 dB) |
 
 ## Tests
 
-`tests/test_wake.py` holds the measurement to hand values: a carrier that steps by 2 dB on a period edge, rising and falling, wakes exactly at the step, and a step inside a period within that period. A carrier that never settles, tails just inside and past 0.1 dB and single periods just inside and past 1 dB are judged as the rules above say. The one-period DFT takes the fundamental of a carrier with a third harmonic while the peak of each period takes 0.9 of it, as the hand value of sin x + 0.1 sin 3x. A garbled waveform, a final-value run shorter than 40 periods or without a carrier, garbled or missing tables, a netlist without the driver, another port count and missing inputs fail. The peak picks the worse of two devices in either order. One schematic wake at tt is measured by the DFT envelope and by the half peak-to-peak of each period: the two envelopes agree within 0.5 dB once the stages are on, and the times at which each stays within 1 dB of its own last 40 periods agree within 1.5 ns. `tests/test_controller.py` holds both sequencer descriptions to the vectors and applies the reorder patch to a copy, whose XSPICE model and RTL then assert en_rf first, with en_win following the pin en_rf.
+`tests/test_wake.py` holds the measurement to hand values: a carrier that steps by 2 dB on a period edge, rising and falling, wakes exactly at the step, and a step inside a period within that period. A carrier that never settles, tails just inside and past 0.1 dB, final-value drifts just inside and past 0.05 dB in both signs and single periods just inside and past 1 dB are judged as the rules above say. The one-period DFT takes the fundamental of a carrier with a third harmonic while the peak of each period takes 0.9 of it, as the hand value of sin x + 0.1 sin 3x. A garbled waveform, a final-value run shorter than 80 periods or without a carrier, garbled or missing tables, a netlist without the driver, another port count and missing inputs fail. The peak picks the worse of two devices in either order. One schematic wake at tt is measured by the DFT envelope and by the half peak-to-peak of each period: the two envelopes agree within 0.5 dB once the stages are on, and the times at which each stays within 1 dB of its own last 40 periods agree within 1.5 ns. `tests/test_controller.py` holds both sequencer descriptions to the vectors and applies the reorder patch to a copy, whose XSPICE model and RTL then assert en_rf first, with en_win following the pin en_rf.
