@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ngspice, spice
+from . import classe, ngspice, spice
 from .probes import MOS
 
 CARRIER = 4.0e9
@@ -265,10 +265,20 @@ class Bench:
 
     def _deck(self, name, parameters, control, initial=None):
         values = " ".join(f"{key}={value!r}" if isinstance(value, float) else f"{key}={value}" for key, value in parameters.items())
-        lines = [f"{name} of the wake bench", f".include {self.header}", f".include {self.netlist}", self.body, f".param {values}"]
+        lines = [f"{name} of the wake bench", self.header_text(), f".include {self.netlist}", self.body, f".param {values}"]
         if initial is not None:
             lines.append(f".include {initial}")
         return "\n".join(lines + [".control", *control, ".endc", ".end", ""])
+
+    def header_text(self):
+        """The header with its .param lines after everything it includes.
+
+        ngspice keeps the last .param of a name, and sign-off's header for a command includes the spiral model, whose
+        own typical sheet resistances would then stand in for the corner's.
+        """
+        lines = self.header.read_text().split("\n")
+        parameters = [line for line in lines if re.match(r"(?i)\s*\.param\b", line)]
+        return "\n".join([line for line in lines if line not in parameters] + parameters)
 
     def parameters(self, amplitude_v, **changes):
         return {"vdd_start": "{vdd}", "ramp": RAMP, "clock_start": CLOCK_START, "reset_end": RESET_END, "t_en": T_EN,
@@ -325,6 +335,13 @@ def settle(final, starts, amplitudes, t_en=T_EN):
     if not abs(drift) <= FINAL_DRIFT_DB:
         result.t_wake = None
     return result
+
+
+def header_file(path, corner):
+    """A header as sign-off writes it, for runs outside sign-off: corner is an entry of classe.corners()."""
+    path = Path(path)
+    path.write_text(f"{classe.stage_header(corner)}\n.param vdd={corner['vdd']}\n")
+    return path
 
 
 def judge(level_dbm, final, starts, amplitudes, label):

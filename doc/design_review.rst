@@ -181,7 +181,7 @@ The findings below came from a reading of the whole driver as it landed (sizing,
      - An ss wake run of 400 ns moved 0.014 dB over its last 50 ns, so a settling rule on the run itself took -15.94 dB(V) as final, 0.63 dB above a run started at the enabled operating point, and read t_wake 22.75 ns against the false final.
      - high
      - The final value comes from a second run that starts at the enabled operating point with the same corner, sample and carrier, and a wake run whose last 40 periods lie more than 0.1 dB from it prints ``t_wake_ns = unsettled``, which fails the row. The cold segment runs without the carrier at a 10 ns step, and the carrier starts 3.02 ns (about 12 periods) before EN.
-     - ``bucsize/wake.py`` and ``benches/wake.sp`` in sign-off (bench wake), and ``tests/test_wake.py`` (2 dB steps in both directions against the hand value, a carrier that never settles, tails just inside and past 0.1 dB, a final-value run that drifts more than 0.05 dB, one schematic wake by two envelope methods). On the extraction no run settles yet: the tails read +0.32 to +1.19 dB at tt, ss and ff (``doc/wake.md``).
+     - ``bucsize/wake.py`` and ``benches/wake.sp`` in sign-off (bench wake), and ``tests/test_wake.py`` (2 dB steps in both directions against the hand value, a carrier that never settles, tails just inside and past 0.1 dB, a final-value run that drifts more than 0.05 dB, one schematic wake by two envelope methods). On the extraction no run settles yet: the tails read +0.38 to +1.19 dB at tt, ss and ff (``doc/wake.md``).
    * - V4
      - With en_rf at 2 ns, en_casc at 4 ns and en_bias at 6 ns after EN, the reordered sequence woke in 15.24 ns at tt, 15.50 ns at ff and 19.99 ns at ss, within the row and at ss faster than the right order.
      - high

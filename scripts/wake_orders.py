@@ -3,30 +3,19 @@ import argparse
 import shutil
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bucsize import ngspice, wake  # noqa: E402
+from bucsize import classe, wake  # noqa: E402
 
 PATCH = ROOT / "tests/faults/sequence_reordered.patch"
 
 # a crossing keeps its process corner's models and sheet resistances and takes the other extreme of temperature and vdd
 CASES = {"tt": ("tt", {}), "ss": ("ss", {}), "ff": ("ff", {}),
          "ff 85 C 1.14 V": ("ff", {"temp": 85, "vdd": 1.14}), "ss -40 C 1.26 V": ("ss", {"temp": -40, "vdd": 1.26})}
-
-
-def header(folder, corner, changes):
-    limits = tomllib.loads((ROOT / "signoff/uwb_driver.limits.toml").read_text())
-    entry = next(item for item in limits["corner"] if item["name"] == corner) | changes
-    path = folder / "header.spice"
-    path.write_text("\n".join([ngspice.corner_lines(entry["process"], entry["res"], entry["cap"]), f".temp {entry['temp']}",
-                               f".param vdd={entry['vdd']}", *(f".param {key}={value}" for key, value in entry["params"].items()),
-                               f".include {ROOT / 'models/spiral.spice'}", ""]))
-    return path
 
 
 def deck_copy(folder, reordered):
@@ -44,7 +33,8 @@ def one(work, netlist, name, reordered):
     folder = work / f"{name.replace(' ', '_')}_{'reordered' if reordered else 'in_order'}"
     folder.mkdir(parents=True)
     corner, changes = CASES[name]
-    bench = wake.Bench(deck_copy(folder, reordered), header(folder, corner, changes), netlist, folder / "runs")
+    header = wake.header_file(folder / "header.spice", classe.corners()[corner] | changes)
+    bench = wake.Bench(deck_copy(folder, reordered), header, netlist, folder / "runs")
     row = []
     for level in wake.LEVELS_DBM:
         final = bench.final(level)

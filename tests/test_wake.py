@@ -5,7 +5,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from bucsize import ngspice, wake
+from bucsize import classe, ngspice, wake
 from bucsize.wake import PERIOD, T_EN, WakeError
 from test_benches import ROOT, supply_feed
 
@@ -260,14 +260,25 @@ def test_deck_holds_no_random_element_and_signoff_runs_it():
 
 
 def header(tmp_path, corner="tt"):
-    limits = tomllib.loads((ROOT / "signoff/uwb_driver.limits.toml").read_text())
-    entry = next(item for item in limits["corner"] if item["name"] == corner)
-    path = tmp_path / f"header_{corner}.spice"
-    path.write_text("\n".join([ngspice.corner_lines(entry["process"], entry["res"], entry["cap"]),
-                               f".temp {entry['temp']}", f".param vdd={entry['vdd']}",
-                               *(f".param {key}={value}" for key, value in entry["params"].items()),
-                               f".include {ROOT / 'models/spiral.spice'}", ""]))
-    return path
+    return wake.header_file(tmp_path / f"header_{corner}.spice", classe.corners()[corner])
+
+
+def test_corner_parameters_follow_the_spiral_model_as_signoff_orders_them(tmp_path):
+    # sign-off's header sets the corner's sheet resistances before it includes the spiral model
+    path = tmp_path / "header.spice"
+    path.write_text(f".lib cornerMOSlv.lib mos_ss\n.temp 85\n.param vdd=1.14\n.param rsh_tm1=0.021\n"
+                    f".include \"{ROOT / 'models/spiral.spice'}\"\n")
+    bench = wake.Bench(DECK, path, ROOT / "cells/uwb_driver.spice", tmp_path)
+    lines = bench.header_text().split("\n")
+    assert lines.index(".param rsh_tm1=0.021") > max(number for number, line in enumerate(lines) if "spiral.spice" in line)
+
+    def sheet(header):
+        return ngspice.run("\n".join(["sheet resistance as a deck sees it", header, "vprobe probe 0 {rsh_tm1}",
+                                       "rprobe probe 0 1", ".control", "op", "let sheet = v(probe)", "print sheet",
+                                       ".endc", ".end", ""]))["sheet"]
+
+    assert sheet(bench.header_text()) == pytest.approx(0.021, rel=1e-9)
+    assert sheet(path.read_text()) == pytest.approx(0.018, rel=1e-9)
 
 
 def test_deck_without_the_driver_or_with_other_ports_fails(tmp_path):

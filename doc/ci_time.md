@@ -25,4 +25,4 @@ The wake bench runs six ngspice decks at every point of its rows (3 corners and 
 | cold ramp | 21 us at 10 ns | 1.2 s |
 | wake from cold, -20 dBm | 43.02 ns at 2.5 ps | 7.0 s |
 
-Every run stays under the 40 s of one core that the plan allows for a wake run, and one point takes about 37 s. The final-value runs were timed after they grew from 20 to 40 ns, the others at 20 ns. The 33 points of t_wake, vds_wake and mc_t_wake take about 20 CPU-minutes, which made the spec check of a whole `signoff run` take 260 s on 6 cores (`taskset -c 0-5`).
+Every run stays under the 40 s of one core that the plan allows for a wake run, and one point takes about 37 s. The final-value runs were timed after they grew from 20 to 40 ns, the others at 20 ns. The 33 points of t_wake, vds_wake and mc_t_wake take about 20 CPU-minutes, which made the spec check of a whole `signoff run` take 155 s on 8 cores.

@@ -39,7 +39,7 @@ In the XSPICE model the inputs switch at 0.6 V above vss (adc_bridge), the flip-
 
 ## Wake bench
 
-The wake bench (`benches/wake.sp`, bench `wake` of `signoff/uwb_driver.toml`) places the driver with the XSPICE sequencer, a 500 MHz clock, vdd through the bond wire (1 nH and 0.1 ohm) and a 4.0 GHz carrier from 50 ohm into a 50 ohm load. `python3 -m bucsize.wake benches/wake.sp` runs it under sign-off, which gives it the models of the corner, the mismatch sample and the netlist (schematic or extraction). Each point of a row runs six decks, all from the same deck text, so that the mismatch sample is drawn alike in each:
+The wake bench (`benches/wake.sp`, bench `wake` of `signoff/uwb_driver.toml`) places the driver with the XSPICE sequencer, a 500 MHz clock, vdd through the bond wire (1 nH and 0.1 ohm) and a 4.0 GHz carrier from 50 ohm into a 50 ohm load. `python3 -m bucsize.wake benches/wake.sp` runs it under sign-off, which gives it the models of the corner, the mismatch sample and the netlist (schematic or extraction). The command moves the .param lines of sign-off's header after the files that the header includes. ngspice keeps the last .param of a name, and the header sets the corner's TopMetal sheet resistances before it includes the spiral model, whose own typical values would otherwise stand at every corner. Before that move the wake bench ran ss and ff with the sheet resistances of tt, and read vds_peak_v 1.4903 V at ff instead of 1.5230 V. Each point of a row runs six decks, all from the same deck text, so that the mismatch sample is drawn alike in each:
 
 | Run | Start | Carrier | Length | Step |
 |---|---|---|---|---|
@@ -68,34 +68,34 @@ The wake from cold starts from vdd at 0 V. vdd rises linearly to the corner's su
 
 ## Measured
 
-Sign-off run of the extraction (`signoff run signoff/uwb_driver.toml` on the tree that runs the final value for 40 ns), tt, ss and ff:
+Sign-off run of the extraction (`signoff run signoff/uwb_driver.toml` on the tree that places the header's parameters after its includes), tt, ss and ff:
 
 | Corner | Final at -20 dBm | Tail at -20 dBm | Final at -5 dBm | Tail at -5 dBm | Tail from cold | vds_peak_v | vgs_peak_v | vgd_peak_v |
 |---|---|---|---|---|---|---|---|---|
 | tt | -14.653 dBV | +1.182 dB | -8.888 dBV | +0.905 dB | +1.190 dB | 1.3202 V (XM2) | 1.2489 V (XMcl) | 1.2897 V (XM2) |
-| ss | -17.897 dBV | +0.671 dB | -12.232 dBV | +1.062 dB | +0.692 dB | 1.2136 V (XM2) | 1.1832 V (XMcl) | 1.2259 V (XM2) |
-| ff | -11.727 dBV | +0.534 dB | -5.911 dBV | +0.319 dB | +0.541 dB | 1.4903 V (XM2) | 1.3121 V (XMcl) | 1.3592 V (XM2) |
+| ss | -18.177 dBV | +0.513 dB | -12.401 dBV | +0.970 dB | +0.527 dB | 1.2106 V (XM2) | 1.1832 V (XMcl) | 1.2251 V (XM2) |
+| ff | -11.542 dBV | +0.631 dB | -5.780 dBV | +0.377 dB | +0.636 dB | 1.5230 V (XM2) | 1.3121 V (XMcl) | 1.3599 V (XM2) |
 
-The final-value runs drifted by at most 0.017 dB (ff, -20 dBm) between their last two sets of 40 periods.
+The final-value runs drifted by at most 0.015 dB (ff, -20 dBm) between their last two sets of 40 periods.
 
-No run settled to 0.1 dB within 40 ns of EN, so t_wake has no figure at any corner, level or start. Some period of the last 40 still stands 0.32 to 1.19 dB above the enabled final value in each run, because the keep-alive holds g1 and g3 above their enabled bias and they return through Rg1 and Rg3 with time constants of about 28 and 42 ns. Over the 30 mismatch samples at tt the tails read +0.66 to +1.87 dB (final-value drifts within 0.014 dB), and vds_peak_v 1.3160 to 1.3489 V. The peak drain-source voltage falls on M2 after EN falls (50 to 56 ns), when the cascode gates are released while the stage still carries the carrier, and the peak gate-drain voltage on M2 before EN, with the carrier on the disabled driver. vds_wake is met at every corner, by 10 mV at ff.
+No run settled to 0.1 dB within 40 ns of EN, so t_wake has no figure at any corner, level or start. Some period of the last 40 still stands 0.38 to 1.19 dB above the enabled final value in each run, because the keep-alive holds g1 and g3 above their enabled bias and they return through Rg1 and Rg3 with time constants of about 28 and 42 ns. Over the 30 mismatch samples at tt the tails read +0.66 to +1.87 dB (final-value drifts within 0.014 dB), and vds_peak_v 1.3160 to 1.3489 V. The peak drain-source voltage falls on M2 after EN falls (50 to 56 ns), when the cascode gates are released while the stage still carries the carrier, and the peak gate-drain voltage on M2 before EN, with the carrier on the disabled driver. vds_wake misses at ff: 1.523 V on XM2 at 50.4 ns against 1.5 V.
 
 ## Enable order
 
-Both orders through the wake bench, in order (en_bias first) and reordered (en_rf first, en_bias last, the planted fault of `tests/faults/sequence_reordered.patch`), by `python3 scripts/wake_orders.py` on the schematic of the tree that runs the final value for 40 ns. A crossing keeps its corner's models and sheet resistances and takes the other extreme of temperature and vdd. An unsettled run gives its tail, and a run counts as settled only against a final-value run that drifted by 0.05 dB or less:
+Both orders through the wake bench, in order (en_bias first) and reordered (en_rf first, en_bias last, the planted fault of `tests/faults/sequence_reordered.patch`), by `python3 scripts/wake_orders.py` on the schematic of the tree that places the header's parameters after its includes. A crossing keeps its corner's models and sheet resistances and takes the other extreme of temperature and vdd. An unsettled run gives its tail, and a run counts as settled only against a final-value run that drifted by 0.05 dB or less:
 
 | Case | Order | t_wake at -20 dBm (ns) | t_wake at -5 dBm (ns) |
 |---|---|---|---|
 | tt | en_bias first | unsettled (+0.79 dB) | unsettled (+0.22 dB) |
 | tt | en_rf first | 16.48 | 14.48 |
-| ss | en_bias first | unsettled (+0.26 dB) | unsettled (+0.39 dB) |
-| ss | en_rf first | unsettled (+0.31 dB) | unsettled (+0.20 dB) |
-| ff | en_bias first | unsettled (+0.42 dB) | unsettled (-0.13 dB) |
-| ff | en_rf first | unsettled (-0.92 dB) | unsettled (-0.38 dB) |
-| ff 85 C 1.14 V | en_bias first | unsettled (-0.49 dB) | unsettled (+0.10 dB) |
-| ff 85 C 1.14 V | en_rf first | unsettled (+0.51 dB) | unsettled (+0.12 dB) |
-| ss -40 C 1.26 V | en_bias first | unsettled (+0.13 dB) | unsettled (+0.23 dB) |
-| ss -40 C 1.26 V | en_rf first | unsettled (-2.35 dB) | unsettled (-0.52 dB) |
+| ss | en_bias first | unsettled (-0.16 dB) | unsettled (+0.34 dB) |
+| ss | en_rf first | unsettled (+0.18 dB) | unsettled (+0.15 dB) |
+| ff | en_bias first | unsettled (+0.50 dB) | 10.48 |
+| ff | en_rf first | unsettled (-0.80 dB) | unsettled (-0.35 dB) |
+| ff 85 C 1.14 V | en_bias first | unsettled (-0.35 dB) | unsettled (+0.15 dB) |
+| ff 85 C 1.14 V | en_rf first | unsettled (+0.61 dB) | unsettled (+0.16 dB) |
+| ss -40 C 1.26 V | en_bias first | unsettled (-0.14 dB) | unsettled (+0.20 dB) |
+| ss -40 C 1.26 V | en_rf first | unsettled (-2.51 dB) | unsettled (-0.56 dB) |
 
 On the schematic as it stands the reordered sequence settles within the row at tt at both levels (16.48 and 14.48 ns) while the right order does not settle, so the sequence_reordered fault would not be caught at tt. Its [[fault]] entry is not in sign-off yet, because sign-off counts a fault only on a row that passes on the clean design and t_wake does not. Both are listed in `signoff/pending`.
 
@@ -105,14 +105,14 @@ The same script on the extraction (`--netlist build/pex/uwb_driver.spice`, same 
 |---|---|---|---|
 | tt | en_bias first | unsettled (+1.18 dB) | unsettled (+0.90 dB) |
 | tt | en_rf first | unsettled (+0.15 dB) | unsettled (+0.26 dB) |
-| ss | en_bias first | unsettled (+0.67 dB) | unsettled (+1.06 dB) |
-| ss | en_rf first | unsettled (+0.53 dB) | unsettled (+0.55 dB) |
-| ff | en_bias first | unsettled (+0.53 dB) | unsettled (+0.32 dB) |
-| ff | en_rf first | unsettled (-1.07 dB) | unsettled (-0.32 dB) |
-| ff 85 C 1.14 V | en_bias first | unsettled (+0.35 dB) | unsettled (+0.65 dB) |
-| ff 85 C 1.14 V | en_rf first | unsettled (+0.78 dB) | unsettled (+0.50 dB) |
-| ss -40 C 1.26 V | en_bias first | unsettled (+0.34 dB) | unsettled (+0.43 dB) |
-| ss -40 C 1.26 V | en_rf first | unsettled (-2.95 dB) | unsettled (-1.51 dB) |
+| ss | en_bias first | unsettled (+0.51 dB) | unsettled (+0.97 dB) |
+| ss | en_rf first | unsettled (+0.36 dB) | unsettled (+0.45 dB) |
+| ff | en_bias first | unsettled (+0.63 dB) | unsettled (+0.38 dB) |
+| ff | en_rf first | unsettled (-0.92 dB) | unsettled (-0.24 dB) |
+| ff 85 C 1.14 V | en_bias first | unsettled (+0.45 dB) | unsettled (+0.70 dB) |
+| ff 85 C 1.14 V | en_rf first | unsettled (+0.89 dB) | unsettled (+0.56 dB) |
+| ss -40 C 1.26 V | en_bias first | unsettled (+0.20 dB) | unsettled (+0.34 dB) |
+| ss -40 C 1.26 V | en_rf first | unsettled (-3.13 dB) | unsettled (-1.61 dB) |
 
 ## Tests
 
