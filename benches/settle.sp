@@ -1,5 +1,5 @@
 uwb_driver settling after enable without a carrier, vdd through the bond wire
-Xdut rf_in rf_out en_bias en_casc en_rf vdd 0 uwb_driver
+Xdut rf_in rf_out en_bias en_casc en_rf en_win vdd 0 uwb_driver
 
 * bond wire
 vsupply supply 0 {vdd}
@@ -10,6 +10,8 @@ lbond bond vdd 1n
 vbias en_bias 0 pwl(0 0 2n 0 2.05n {vdd})
 vcasc en_casc 0 pwl(0 0 4n 0 4.05n {vdd})
 vrf en_rf 0 pwl(0 0 6n 0 6.05n {vdd})
+* the wake window opens with en_rf and closes three periods later
+vwin en_win 0 pwl(0 0 6n 0 6.05n {vdd} 12n {vdd} 12.05n 0)
 
 rsource rf_in 0 50
 rload rf_out 0 50

@@ -1,5 +1,5 @@
 uwb_driver S-parameters between 50 ohm ports, 1 to 12 GHz, driver enabled
-Xdut rf_in rf_out en_bias en_casc en_rf vdd 0 uwb_driver
+Xdut rf_in rf_out en_bias en_casc en_rf en_win vdd 0 uwb_driver
 
 * bond wire
 vsupply supply 0 {vdd}
@@ -9,6 +9,8 @@ lbond bond vdd 1n
 vbias en_bias 0 {vdd}
 vcasc en_casc 0 {vdd}
 vrf en_rf 0 {vdd}
+* the wake window is closed once the driver is enabled
+vwin en_win 0 0
 
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rf_out 0 dc 0 ac 1 portnum 2 z0 50

@@ -1,5 +1,5 @@
 uwb_driver supply current, enabled and disabled
-Xdut rf_in rf_out en_bias en_casc en_rf vdd 0 uwb_driver
+Xdut rf_in rf_out en_bias en_casc en_rf en_win vdd 0 uwb_driver
 
 * bond wire
 vsupply supply 0 {vdd}
@@ -9,6 +9,8 @@ lbond bond vdd 1n
 vbias en_bias 0 {vdd}
 vcasc en_casc 0 {vdd}
 vrf en_rf 0 {vdd}
+* the wake window is closed once the driver is enabled
+vwin en_win 0 0
 
 rsource rf_in 0 50
 rload rf_out 0 50

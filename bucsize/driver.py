@@ -1,9 +1,12 @@
+import functools
 import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import classe, devices, spiral
+import numpy as np
+
+from . import classe, devices, ngspice, spiral
 from .netlist import render
 
 # kit numbers at the typical corner (resistors_mod.lib, cornerRES.lib)
@@ -20,7 +23,12 @@ ISOLATION_RESISTOR_WIDTH = 10e-6
 
 TUNING = ("c1", "l1", "rf", "cf", "l3", "c2", "c3", "l4", "l6", "c6", "cc3")
 SWITCHES = {"inverter": {"pmos": 1.0e-6, "nmos": 0.5e-6}, "bias_switch": {"width": 20e-6, "fingers": 10},
-            "pulldown": {"width": 1.0e-6}, "rf_switch": {"width": 20.0e-6}}
+            "pulldown": {"width": 1.0e-6}}
+BIAS_NODES = ("g1", "g2", "g3", "g4")
+
+# transmission gates are sized at ss from a unit gate of this width, with equal nmos and pmos
+UNIT_GATE = 10e-6
+PASS_STEP = 1e-3
 
 
 def _table(target, name, path):
@@ -157,12 +165,99 @@ def resistor(resistance, width):
     return {"resistance": resistance, "width": width, "length": classe.rppd_length(resistance, width)}
 
 
+@functools.lru_cache(maxsize=None)
+def gate_resistance(corner_name, voltage, width=UNIT_GATE, stack=1, kinds="np"):
+    """On-resistance of a stack of switches passing voltage at a corner: transmission gates of equal nmos and pmos
+    width, or with kinds "p" pmos devices alone, gate at vss."""
+    corner = classe.corners()[corner_name]
+    device = mos(width, 0.13e-6, 2e-6)
+    size = f"w={device['width'] * 1e6:.2f}u l=0.13u ng={device['fingers']} m=1"
+    nodes = ["pass"] + [f"inner{number}" for number in range(1, stack)] + ["passed"]
+    switches = []
+    for number in range(stack):
+        if "n" in kinds:
+            switches.append(f"XMn{number} {nodes[number]} vdd {nodes[number + 1]} 0 sg13_lv_nmos {size}")
+        if "p" in kinds:
+            switches.append(f"XMp{number} {nodes[number]} 0 {nodes[number + 1]} vdd sg13_lv_pmos {size}")
+    deck = "\n".join([
+        "switch on-resistance", classe.stage_header(corner), f"Vdd vdd 0 {corner['vdd']}",
+        f"Vpass pass 0 {voltage!r}", f"Vpassed passed 0 {voltage - PASS_STEP!r}", *switches,
+        ".control", "op", f"let switch_ohm = {PASS_STEP!r} / abs(i(vpassed))", "print switch_ohm", ".endc", ".end", ""])
+    figures = ngspice.run(deck)
+    if "switch_ohm" not in figures or not figures["switch_ohm"] > 0:
+        raise classe.TargetError(f"the on-resistance run of a switch at {corner_name} printed no figure")
+    return figures["switch_ohm"]
+
+
+def gate_for(resistance, corner_name, voltage, stack=1):
+    """nmos and pmos width of each transmission gate of a stack that passes voltage with at most resistance."""
+    unit = gate_resistance(corner_name, voltage, UNIT_GATE, stack)
+    width = math.ceil(UNIT_GATE * unit / classe.positive("switch resistance", resistance) / 2e-6 - 1e-9) * 2e-6
+    device = mos(width, 0.13e-6, 2e-6)
+    device["resistance"] = gate_resistance(corner_name, voltage, device["width"], stack)
+    return device
+
+
+def operating_row(density, corner="tt"):
+    """vgs, gm, cgg per metre of width at a current density (A/m), by interpolation in a gm/ID table."""
+    rows = devices.table(corner).rows
+    if not rows[0, 1] <= density <= rows[-1, 1]:
+        raise classe.TargetError(f"a current density of {density:g} A/m lies outside the {corner} gm/ID table")
+    return tuple(float(np.interp(density, rows[:, 1], rows[:, column])) for column in (0, 2, 4))
+
+
+@dataclass(frozen=True)
+class BiasNode:
+    """A gate bias node: the resistance it is fed through and the capacitance on it, for its time constant."""
+    name: str
+    resistance: float
+    capacitance: float
+
+    @property
+    def time_constant(self):
+        return self.resistance * self.capacitance
+
+
+@dataclass(frozen=True)
+class Window:
+    """The low-impedance copy of the reference and its switches onto g1 and g3 while en_win is high."""
+    periods: int
+    clock: float
+    current: float
+    source_resistance: float
+    switch_resistance: float
+    gates: tuple
+
+    def time_constant(self, gate):
+        """Elmore time constant of a gate from the copy: its source resistance carries both gates."""
+        total = sum(node.capacitance for node in self.gates)
+        return self.source_resistance * total + self.switch_resistance * gate.capacitance
+
+
+def check_time_constants(nodes, largest, window=None, window_largest=None):
+    """Refuses a bias node whose time constant exceeds the target's largest, naming the node."""
+    for node in nodes:
+        limit = largest[node.name]
+        if node.time_constant > limit:
+            raise classe.TargetError(f"time_constant.{node.name}: {node.time_constant * 1e9:.3f} ns "
+                                     f"({node.resistance / 1e3:.3f} kohm with {node.capacitance * 1e12:.3f} pF) "
+                                     f"exceeds the largest of {limit * 1e9:g} ns")
+    if window is not None:
+        for gate in window.gates:
+            tau = window.time_constant(gate)
+            if tau > window_largest:
+                raise classe.TargetError(f"window.largest_time_constant: {gate.name} settles from the copy with "
+                                         f"{tau * 1e9:.3f} ns, over the largest of {window_largest * 1e9:g} ns")
+
+
 @dataclass
 class Driver:
     target: str
     stage: classe.Stage
     values: dict
     vref: float
+    nodes: tuple = ()
+    window: Window = None
 
     def netlist(self):
         return render("uwb_driver.spice.j2", target=self.target, spiral=lambda g: g.instance_parameters(),
@@ -251,7 +346,11 @@ def size_driver(target_path, tuning=None, stage=None):
     # mirror devices at the current density of M3
     vref = stage.vbias
     m1 = mos(first / density, length, finger)
-    mb = mos(reference / density, length, finger)
+    # Mb takes whole fingers of M3's own finger width, so that its narrow-width effect is M3's too
+    unit = switch["width"] / switch["fingers"]
+    count = max(1, round(reference / density / unit))
+    mb = {"width": classe.snap(count * unit), "length": length, "fingers": count}
+    reference = density * mb["width"]
     ka_length = _value(choices, "devices", "keep_alive_length")
     values = {
         "m1": m1, "m2": m2_device(first, m2_gm_over_id, length, finger), "mb": mb,
@@ -277,7 +376,56 @@ def size_driver(target_path, tuning=None, stage=None):
         values[name] = classe.cmim_side(tuned[name])
     for name in ("l1", "l3", "l4", "l6"):
         values[name] = spiral.synthesize(tuned[name], classe.positive("spiral width", 8.0), 2.1).geometry
-    return Driver(target=path.as_posix(), stage=stage, values=values, vref=vref)
+
+    # switches that pass vref, sized at ss
+    window, largest = (_table(target, name, path) for name in ("window", "time_constant"))
+    values["rf_switch"] = gate_for(_value(window, "window", "rf_switch_resistance"), "ss", vref)
+    values["window_switch"] = gate_for(_value(window, "window", "switch_resistance"), "ss", vref, stack=2)
+    values["window_inverter"] = {"pmos": mos(4e-6, length, finger), "nmos": mos(2e-6, length, finger)}
+    values["copy_inverter"] = {"pmos": 0.3e-6, "length": 0.13e-6, "nmos": 2e-6}
+    middle = _value(window, "window", "middle_resistance")
+    values["rm"] = {"resistance": middle, "width": keep_alive_resistor_width,
+                    "length": rhigh_length(middle, keep_alive_resistor_width)}
+
+    # window copy of Mb at its current density, with Rwin as Rb1 drawn ratio times wider
+    ratio = window.get("copy_ratio")
+    if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 1:
+        raise classe.TargetError(f"window.copy_ratio must be a whole number of at least 1, not {ratio!r}")
+    # the copy's two supply switches drop more than XMsw does, so Rwin is shortened by the difference at tt
+    values["mw"] = {"width": ratio * mb["width"], "length": length, "fingers": ratio * mb["fingers"]}
+    values["copy_switch"] = mos(_value(window, "window", "copy_switch_width"), length, finger)
+    bias_switch = gate_resistance("tt", vdd, SWITCHES["bias_switch"]["width"], kinds="p")
+    copy_switch = gate_resistance("tt", vdd, values["copy_switch"]["width"], stack=2, kinds="p")
+    headroom = (reference + divider) * bias_switch - ratio * reference * copy_switch
+    values["rwin"] = resistor(values["rb1"]["resistance"] / ratio + headroom / (ratio * reference),
+                              ratio * resistor_width)
+    _, gm, _ = operating_row(reference / mb["width"])
+    source = 1 / (gm * values["mw"]["width"] + 1 / values["rwin"]["resistance"])
+    if source > _value(window, "window", "source_resistance"):
+        raise classe.TargetError(f"window.source_resistance: the copy of {values['mw']['width'] * 1e6:.2f} um gives "
+                                 f"{source:.1f} ohm, over the largest of {window['source_resistance']:g} ohm")
+
+    # bias nodes: the gate resistor and the source of its feed, against the capacitors and the gate on the node
+    def gate(device, current):
+        return operating_row(current / device["width"])[2] * device["width"]
+
+    feed = values["rf_switch"]["resistance"]
+    divider = 1 / (1 / values["rd1"]["resistance"] + 1 / values["rd2"]["resistance"])
+    cap = {name: classe.cmim_capacitance(values[name], values[name])
+           for name in ("c1", "cf", "c2", "cc3", "cg4")}
+    nodes = (BiasNode("g1", values["rg1"]["resistance"] + feed, cap["c1"] + cap["cf"] + gate(m1, first)),
+             BiasNode("g2", values["rg2"]["resistance"] + divider, cap["c2"] + gate(values["m2"], first)),
+             BiasNode("g3", values["rg3"]["resistance"] + feed, cap["cc3"] + gate(values["m3"], switch["current"])),
+             BiasNode("g4", values["rg4"]["resistance"] + divider, cap["cg4"] + gate(values["m3"], switch["current"])))
+    periods = window.get("periods")
+    if isinstance(periods, bool) or not isinstance(periods, int) or periods < 1:
+        raise classe.TargetError(f"window.periods must be a whole number of at least 1, not {periods!r}")
+    found = Window(periods=periods, clock=_value(window, "window", "clock"), current=ratio * reference,
+                   source_resistance=source, switch_resistance=values["window_switch"]["resistance"],
+                   gates=(nodes[0], nodes[2]))
+    check_time_constants(nodes, {name: _value(largest, "time_constant", name) for name in BIAS_NODES}, found,
+                         _value(window, "window", "largest_time_constant"))
+    return Driver(target=path.as_posix(), stage=stage, values=values, vref=vref, nodes=nodes, window=found)
 
 
 def ngspice_path(name):

@@ -17,6 +17,9 @@ BARS = {"s21_4g": 12.0, "s21_min": 10.0, "s11_max": -10.0, "k_min": 1.001, "delt
 GUARD_DB = 1.0
 FLATNESS_DB = 2.0
 SPIRAL_RANGE = (0.6e-9, 9.5e-9)
+# the bond wire of every bench, because the supply loop through it sets K
+BOND_INDUCTANCE = 1e-9
+BOND_RESISTANCE = 0.1
 
 
 @dataclass(frozen=True)
@@ -28,18 +31,27 @@ class Response:
     delta_max: float
 
 
-def sp_deck(netlist, corner):
+def wiring_lines(wiring):
+    """The layout's capacitance on each RF net, as capacitors to ground from the nets inside the driver."""
+    return "\n".join(f"Cwiring_{net} xdut.{net} 0 {value!r}" for net, value in sorted(wiring.items()))
+
+
+def sp_deck(netlist, corner, wiring=None):
     low, high, points = SWEEP
     return f"""uwb_driver small-signal response
 {classe.stage_header(corner)}
 {netlist}
-Vdd vdd 0 {corner['vdd']}
+{wiring_lines(wiring or {})}
+Vsupply supply 0 {corner['vdd']}
+Rbond supply bond {BOND_RESISTANCE!r}
+Lbond bond vdd {BOND_INDUCTANCE!r}
 Veb en_bias 0 {corner['vdd']}
 Vec en_casc 0 {corner['vdd']}
 Ver en_rf 0 {corner['vdd']}
+Vew en_win 0 0
 Vin rf_in 0 dc 0 ac 1 portnum 1 z0 50
 Vout rf_out 0 dc 0 ac 1 portnum 2 z0 50
-Xdut rf_in rf_out en_bias en_casc en_rf vdd 0 uwb_driver
+Xdut rf_in rf_out en_bias en_casc en_rf en_win vdd 0 uwb_driver
 .control
 sp lin {points} {low} {high}
 let delta = S_1_1*S_2_2 - S_1_2*S_2_1
@@ -73,9 +85,9 @@ def response_of(rows, band):
                     delta_max=float(rows[:, 4].max()))
 
 
-def response(netlist, corner_name, band):
+def response(netlist, corner_name, band, wiring=None):
     corner = classe.corners()[corner_name]
-    _, texts = ngspice.run(sp_deck(netlist, corner), read=["sp.txt"])
+    _, texts = ngspice.run(sp_deck(netlist, corner, wiring), read=["sp.txt"])
     try:
         rows = [[float(word) for word in line.split()] for line in texts["sp.txt"].splitlines() if line.strip()]
     except ValueError:
@@ -101,14 +113,23 @@ def margin(responses):
 
 
 def _corner_response(arguments):
-    netlist, corner, band = arguments
-    return response(netlist, corner, band)
+    netlist, corner, band, wiring = arguments
+    return response(netlist, corner, band, wiring)
+
+
+def wiring(target):
+    """The target's [wiring] capacitances (F) of the RF nets, or none."""
+    table = target.get("wiring", {})
+    if not isinstance(table, dict):
+        raise classe.TargetError("wiring must be a table of net = capacitance")
+    return {net: classe.positive(f"wiring.{net}", value) for net, value in table.items()}
 
 
 def evaluate(target_path, tuning, stage, pool):
     sized = driver.size_driver(target_path, tuning=tuning, stage=stage)
-    band = tuple(driver.read_target(target_path)["band"])
-    return list(pool.map(_corner_response, [(sized.netlist(), corner, band) for corner in CORNERS]))
+    target = driver.read_target(target_path)
+    band = tuple(target["band"])
+    return list(pool.map(_corner_response, [(sized.netlist(), corner, band, wiring(target)) for corner in CORNERS]))
 
 
 def search(target_path, evaluations, workers=len(CORNERS)):

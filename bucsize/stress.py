@@ -8,7 +8,7 @@ import numpy as np
 from . import classe, ngspice, spice
 
 CELL = "uwb_driver"
-PORTS = ("rf_in", "rf_out", "en_bias", "en_casc", "en_rf", "vdd", "vss")
+PORTS = ("rf_in", "rf_out", "en_bias", "en_casc", "en_rf", "en_win", "vdd", "vss")
 SUPPLIES = ("vdd", "vss")
 SOURCE_RESISTANCE = 50.0
 LOAD_RESISTANCE = 50.0
@@ -138,10 +138,13 @@ def stress_deck(netlist, corner, frequency=4.0e9, power_dbm=-5.0, periods=PERIOD
     return f"""{CELL} stress, {power_dbm:g} dBm at {frequency / 1e9:g} GHz
 {classe.stage_header(corner)}
 {END_CARD.sub("", text)}
-Vdd vdd 0 {corner['vdd']}
+Vsupply supply 0 {corner['vdd']}
+Rbond supply bond 0.1
+Lbond bond vdd 1n
 Vbias en_bias 0 {corner['vdd']}
 Vcasc en_casc 0 {corner['vdd']}
 Vrf en_rf 0 {corner['vdd']}
+Vwin en_win 0 0
 Vsource source 0 dc 0 sin(0 {amplitude!r} {frequency!r})
 Rsource source rf_in {SOURCE_RESISTANCE}
 Rload rf_out 0 {LOAD_RESISTANCE}

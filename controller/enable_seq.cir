@@ -21,12 +21,14 @@ acasc casc_next clk_d null reset casc null enable_seq_dff
 arf rf_next clk_d null reset rf null enable_seq_dff
 .model enable_seq_dff d_dff clk_delay=19p reset_delay=19p rise_delay=1p fall_delay=1p ic=0
 
-* wake window, fixed at two flip-flops for the default WINDOW = 2 of the RTL
+* wake window, fixed at three flip-flops for the default WINDOW = 3 of the RTL
 * every stage is cleared while en_rf is low, so en_rf low for a single period still opens a whole new window
 awindow1 rf clk_d null reset window1 null enable_seq_dff
 anext_window2 [window1 rf] window2_next enable_seq_and
-awindow2 window2_next clk_d null reset null window2_bar enable_seq_dff
-awin [rf window2_bar] win enable_seq_and
+awindow2 window2_next clk_d null reset window2 null enable_seq_dff
+anext_window3 [window2 rf] window3_next enable_seq_and
+awindow3 window3_next clk_d null reset null window3_bar enable_seq_dff
+awin [rf window3_bar] win enable_seq_and
 
 * outputs
 * the bridge swings 0 to 1 V and each source scales it by v(vdd, vss), so the outputs follow the supply pin through

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module enable_seq #(
-    parameter WINDOW = 2
+    parameter WINDOW = 3
 ) (
     input  wire clk,
     input  wire rst_n,

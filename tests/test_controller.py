@@ -1,6 +1,7 @@
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -10,10 +11,11 @@ from bucsize import ngspice
 ROOT = Path(__file__).resolve().parent.parent
 CONTROLLER = ROOT / "controller"
 VECTORS = ROOT / "tests/cases/enable_sequence.csv"
+TARGET = ROOT / "design/uwb_driver.toml"
 HEADER = "rst_n,en,en_bias,en_casc,en_rf,en_win"
 OUTPUTS = ("en_bias", "en_casc", "en_rf", "en_win")
 COLUMNS = 2 + len(OUTPUTS)
-WINDOW = 2
+WINDOW = 3
 BLANKS = " \t\r\n"
 LONGEST = 255
 
@@ -30,8 +32,8 @@ DAMAGED_ROW = "1,1,1,1,0,0"
 GARBLED = [("1,1,1,1,0", "5 columns"), ("1,1,1,1,0,0,0", "7 columns"), ("1,1,1,2,0,0", "a value other than 0 or 1")]
 FLIPPED = [("1,1,1,1,1,0", "1 1 0 0", "1 1 1 0"), ("1,1,1,1,0,1", "1 1 0 0", "1 1 0 1")]
 
-# the second row of the window after the full enable and the row after it
-WINDOW_LINE = 18
+# the last row of the window after the full enable and the row after it
+WINDOW_LINE = 19
 WINDOW_ROW = "1,1,1,1,1,1"
 CLOSED_ROW = "1,1,1,1,1,0"
 
@@ -109,7 +111,7 @@ def test_the_vectors_hold_every_level_and_a_reset_mid_sequence():
     assert any(row[1] == 0 and previous[3] != (0, 0, 0, 0) for previous, row in zip(rows, rows[1:]))
 
 
-def test_en_win_is_high_in_the_first_two_rows_of_every_en_rf_run():
+def test_en_win_is_high_in_the_first_three_rows_of_every_en_rf_run():
     assert not window_errors(read_vectors(VECTORS))
 
 
@@ -141,7 +143,10 @@ def test_the_vectors_open_and_close_the_window_every_way():
         "en_rf never drops for a single period"
 
 
-def test_rtl_xspice_and_vectors_agree_on_the_window():
+def test_target_rtl_xspice_and_vectors_agree_on_the_window():
+    with open(TARGET, "rb") as file:
+        periods = tomllib.load(file)["window"]["periods"]
+
     parameters = re.findall(r"\bparameter\s+WINDOW\s*=\s*(\d+)", (CONTROLLER / "enable_seq.v").read_text())
     assert len(parameters) == 1, f"{len(parameters)} WINDOW parameters in the RTL"
 
@@ -160,7 +165,7 @@ def test_rtl_xspice_and_vectors_agree_on_the_window():
             length = 0
     assert runs, "no window runs out in the vectors"
 
-    assert (int(parameters[0]), len(flops), set(runs)) == (WINDOW, WINDOW, {WINDOW})
+    assert (periods, int(parameters[0]), len(flops), set(runs)) == (WINDOW, WINDOW, WINDOW, {WINDOW})
 
 
 # icarus
@@ -354,7 +359,8 @@ def test_reader_fails_a_missing_or_empty_file(tmp_path):
 
 
 def test_xspice_outputs_stay_low_in_reset_while_vdd_ramps_from_zero():
-    # en is high from the start and rst_n is released just after the edge at 25 ns
+    # en is high from the start and rst_n is released just after the edge at 25 ns, so en_rf rises at 31 ns
+    closed = 31e-9 + WINDOW * PERIOD
     deck = "\n".join([
         "enable sequencer on a rising supply",
         f'.include "{CONTROLLER / "enable_seq.cir"}"',
@@ -364,14 +370,15 @@ def test_xspice_outputs_stay_low_in_reset_while_vdd_ramps_from_zero():
         "Ven en 0 1.26",
         "X1 clk rst_n en en_bias en_casc en_rf en_win vdd 0 enable_seq",
         ".control",
-        "tran 10p 37n 0 10p",
+        f"tran 10p {closed + PERIOD:.4e} 0 10p",
         *(f"meas tran {output}_reset max v({output}) from=0 to=25n" for output in OUTPUTS),
         *(f"print {output}_reset" for output in OUTPUTS),
         *(f"meas tran {output}_on find v({output}) at=32.9n" for output in OUTPUTS),
         "meas tran en_rf_early find v(en_rf) at=30.9n",
         "meas tran en_win_early find v(en_win) at=30.9n",
-        "meas tran en_rf_held find v(en_rf) at=36.9n",
-        "meas tran en_win_closed find v(en_win) at=36.9n",
+        f"meas tran en_win_last find v(en_win) at={closed - SAMPLE:.4e}",
+        f"meas tran en_rf_held find v(en_rf) at={closed + PERIOD - SAMPLE:.4e}",
+        f"meas tran en_win_closed find v(en_win) at={closed + PERIOD - SAMPLE:.4e}",
         ".endc",
         ".end",
     ]) + "\n"
@@ -380,6 +387,7 @@ def test_xspice_outputs_stay_low_in_reset_while_vdd_ramps_from_zero():
         assert figures[f"{output}_reset"] < 1e-3, f"{output} rose to {figures[f'{output}_reset']:.3f} V in reset"
         assert figures[f"{output}_on"] == pytest.approx(1.26, abs=0.01)
     assert figures["en_rf_early"] < 1e-3 and figures["en_win_early"] < 1e-3
+    assert figures["en_win_last"] == pytest.approx(1.26, abs=0.01)
     assert figures["en_rf_held"] == pytest.approx(1.26, abs=0.01)
     assert figures["en_win_closed"] < 1e-3
 

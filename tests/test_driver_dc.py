@@ -1,23 +1,17 @@
 import pytest
 
-from bucsize import classe, ngspice, probes, spice
+from bucsize import bias, classe, ngspice, probes, spice
 
 NETLIST = (ngspice.ROOT / "cells/uwb_driver.spice").read_text()
 
 
 def operating_point(corner_name, enabled=True):
     corner = classe.corners()[corner_name]
-    level = corner["vdd"] if enabled else 0
+    level = 1 if enabled else 0
     deck = f"""uwb_driver operating point
 {classe.stage_header(corner)}
 {NETLIST}
-Vdd vdd 0 {corner['vdd']}
-Veb en_bias 0 {level}
-Vec en_casc 0 {level}
-Ver en_rf 0 {level}
-Rin rf_in 0 50
-Rout rf_out 0 50
-Xdut rf_in rf_out en_bias en_casc en_rf vdd 0 uwb_driver
+{bias.supply_lines(corner, (level, level, level))}
 .control
 op
 let vref = v(xdut.vref)

@@ -1,0 +1,139 @@
+import math
+
+import numpy as np
+import pytest
+
+from bucsize import bias, classe, driver, ngspice
+from bucsize.bias import BiasError
+
+NETLIST = (ngspice.ROOT / "cells/uwb_driver.spice").read_text()
+TARGET = ngspice.ROOT / "design/uwb_driver.toml"
+
+
+# enabled operating point
+
+@pytest.mark.parametrize("name", list(bias.CASES))
+def test_enabled_vbrf_stays_within_2_mv_of_vref(name):
+    figures = bias.operating_point(NETLIST, name)
+    assert bias.offset_holds(figures), f"{name}: vbrf {figures['vbrf']:.5f} V, vref {figures['vref']:.5f} V"
+    for gate in ("g1", "g3"):
+        assert figures[gate] == pytest.approx(figures["vref"], abs=bias.REFERENCE_OFFSET), gate
+
+
+@pytest.mark.parametrize("vbrf, holds", [(0.7019, True), (0.69801, True), (0.70201, False), (0.69799, False)])
+def test_offset_just_inside_and_past_2_mv_in_both_signs(vbrf, holds):
+    assert bias.offset_holds({"vref": 0.7, "vbrf": vbrf}) is holds
+
+
+@pytest.mark.parametrize("figures", [{"vref": 0.7}, {"vbrf": 0.7}, {}, {"vref": float("nan"), "vbrf": 0.7},
+                                     {"vref": 0.7, "vbrf": "0.7"}])
+def test_missing_or_garbled_operating_point_fails(figures):
+    with pytest.raises(BiasError):
+        bias.offset_holds(figures)
+
+
+def test_unknown_case_fails():
+    with pytest.raises(BiasError, match="no case"):
+        bias.case("nokit")
+
+
+def test_crossings_take_the_other_extreme():
+    assert bias.case("ss -40 C 1.26 V") == classe.corners()["ss"] | {"temp": -40, "vdd": 1.26}
+    assert bias.case("ff 85 C 1.14 V")["process"] == "ff"
+
+
+# window time constant
+
+def test_time_constant_of_an_exponential_by_hand():
+    time = np.linspace(0, 10e-9, 2001)
+    values = 0.7 - 0.03 * np.exp(-time / 1.3e-9)
+    assert bias.time_constant(time, values) == pytest.approx(1.3e-9, rel=2e-3)
+    assert bias.time_constant(time, 1.4 - values) == pytest.approx(1.3e-9, rel=2e-3)
+
+
+@pytest.mark.parametrize("time, values, message", [
+    ([0, 1e-9], [0.6, 0.7], "three points"),
+    ([0, 1e-9, 2e-9], [0.7, 0.7, 0.7], "no step"),
+    ([0, 2e-9, 1e-9], [0.6, 0.65, 0.7], "rise"),
+    ([0, 1e-9, 2e-9], [0.6, float("nan"), 0.7], "number"),
+    ([0, 1e-9, 2e-9], [0.6, 0.7, 0.6005], "never covers"),
+])
+def test_garbled_step_fails(time, values, message):
+    with pytest.raises(BiasError, match=message):
+        bias.time_constant(time, values)
+
+
+@pytest.fixture(scope="module")
+def sized():
+    return driver.size_driver(TARGET)
+
+
+def test_window_step_at_ss_against_the_hand_time_constant(sized):
+    measured = bias.window_step(NETLIST, "ss")
+    for gate in sized.window.gates:
+        hand = sized.window.time_constant(gate)
+        assert measured[gate.name] == pytest.approx(hand, rel=0.2), f"{gate.name}: {measured[gate.name]:.3e} s"
+        assert measured[gate.name] <= sized.window.time_constant(gate) * 1.2
+
+
+# time-constant limits of the bias nodes
+
+def c1_for(sized, time_constant):
+    """C1 that puts g1 at a time constant, from the capacitance on g1 that is not C1."""
+    node = sized.nodes[0]
+    c1 = classe.cmim_capacitance(sized.values["c1"], sized.values["c1"])
+    return time_constant / node.resistance - (node.capacitance - c1)
+
+
+@pytest.mark.parametrize("share, refused", [(1.01, True), (0.99, False)])
+def test_c1_just_over_and_under_the_largest_time_constant_of_g1(sized, share, refused):
+    largest = driver.read_target(TARGET)["time_constant"]["g1"]
+    tuning = {"c1": c1_for(sized, share * largest)}
+    if refused:
+        with pytest.raises(classe.TargetError, match="time_constant.g1"):
+            driver.size_driver(TARGET, tuning=tuning, stage=sized.stage)
+    else:
+        assert driver.size_driver(TARGET, tuning=tuning, stage=sized.stage).nodes[0].time_constant < largest
+
+
+def test_time_constants_are_checked_in_either_order():
+    fast, slow = driver.BiasNode("g1", 1e3, 1e-12), driver.BiasNode("g3", 1e3, 9e-12)
+    limits = {"g1": 5e-9, "g3": 5e-9}
+    for nodes in ((fast, slow), (slow, fast)):
+        with pytest.raises(classe.TargetError, match="time_constant.g3"):
+            driver.check_time_constants(nodes, limits)
+
+
+def test_window_time_constant_over_its_largest_names_the_gate():
+    gates = (driver.BiasNode("g1", 1e3, 2e-12), driver.BiasNode("g3", 1e3, 3e-12))
+    window = driver.Window(3, 2e-9, 1e-3, 100.0, 400.0, gates)
+    # 100 ohm over 5 pF and 400 ohm over the gate's own
+    assert window.time_constant(gates[1]) == pytest.approx(100 * 5e-12 + 400 * 3e-12)
+    with pytest.raises(classe.TargetError, match="g3 settles"):
+        driver.check_time_constants(gates, {"g1": 1, "g3": 1}, window, 1.65e-9)
+    driver.check_time_constants(gates, {"g1": 1, "g3": 1}, window, 1.75e-9)
+
+
+def test_missing_time_constant_fails(tmp_path):
+    text = TARGET.read_text()
+    path = tmp_path / "target.toml"
+    path.write_text(text.replace("\ng2 = ", "\nunused = ", 1))
+    with pytest.raises(classe.TargetError, match="time_constant.g2"):
+        driver.size_driver(path)
+
+
+def test_source_resistance_of_the_copy_against_a_simulation(sized):
+    # 10 uA drawn from vwin at tt, g1 and g3 switched off the copy, against the gm/ID table's figure
+    netlist = NETLIST.replace("XMw1c ", "*XMw1c ").replace("XMw1d ", "*XMw1d ")
+    netlist = netlist.replace("XMw3c ", "*XMw3c ").replace("XMw3d ", "*XMw3d ")
+    corner = bias.case("tt")
+    figures = {}
+    for drawn in (0.0, 10e-6):
+        deck = "\n".join(["copy source resistance", classe.stage_header(corner), netlist,
+                          bias.supply_lines(corner, (1, 1, 1), window=1), f"Idraw xdut.vwin 0 {drawn!r}",
+                          ".control", "op", "let vwin = v(xdut.vwin)", "print vwin", ".endc", ".end", ""])
+        figures[drawn] = ngspice.run(deck)["vwin"]
+    simulated = (figures[0.0] - figures[10e-6]) / 10e-6
+    assert sized.window.source_resistance == pytest.approx(simulated, rel=0.15)
+    assert math.isclose(sized.values["mw"]["width"] / sized.values["mb"]["width"],
+                        driver.read_target(TARGET)["window"]["copy_ratio"])

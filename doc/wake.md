@@ -4,7 +4,7 @@ The driver is enabled in three steps by a sequencer outside the block. en_bias t
 
 ## Enable sequencer
 
-The sequencer runs on the 500 MHz controller clock. It is an up and down thermometer of three flip-flops, updated on the rising edge of clk, and a window chain of two more that times en_win:
+The sequencer runs on the 500 MHz controller clock. It is an up and down thermometer of three flip-flops, updated on the rising edge of clk, and a window chain of three more that times en_win:
 
 | Flip-flop | Output | Next state |
 |---|---|---|
@@ -13,8 +13,9 @@ The sequencer runs on the 500 MHz controller clock. It is an up and down thermom
 | r | en_rf | en and c |
 | w1 | | en_rf |
 | w2 | | w1 and en_rf |
+| w3 | | w2 and en_rf |
 
-en_win is en_rf and not w2, so the window opens at the en_rf edge and closes two clock periods (4 ns) later. It falls at once with en_rf, and every stage of the chain is cleared while en_rf is low, so that en_rf low for a single period still opens a whole window when it returns. The RTL takes the length as the parameter WINDOW (2 by default).
+en_win is en_rf and not w3, so the window opens at the en_rf edge and closes three clock periods (6 ns) later. It falls at once with en_rf, and every stage of the chain is cleared while en_rf is low, so that en_rf low for a single period still opens a whole window when it returns. The RTL takes the length as the parameter WINDOW (3 by default), which matches periods in the [window] table of `design/uwb_driver.toml`.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -30,10 +31,10 @@ The sequencer exists in two descriptions:
 
 | File | Description | Test |
 |---|---|---|
-| `controller/enable_seq.v` | RTL (Verilog-2005), five flip-flops with asynchronous reset | `controller/enable_seq_tb.v` in Icarus |
-| `controller/enable_seq.cir` | XSPICE subcircuit `enable_seq clk rst_n en en_bias en_casc en_rf en_win vdd vss` from d_dff, d_and, d_or and d_inverter, with a fixed window chain of two | one ngspice run of the vectors |
+| `controller/enable_seq.v` | RTL (Verilog-2005), six flip-flops with asynchronous reset | `controller/enable_seq_tb.v` in Icarus |
+| `controller/enable_seq.cir` | XSPICE subcircuit `enable_seq clk rst_n en en_bias en_casc en_rf en_win vdd vss` from d_dff, d_and, d_or and d_inverter, with a fixed window chain of three | one ngspice run of the vectors |
 
-Both are held to the vectors of `tests/cases/enable_sequence.csv` by `tests/test_controller.py`. A row of the file is one clock period: rst_n and en are applied 20 ps after the rising edge that opens the row, and the expected en_bias, en_casc, en_rf and en_win are read 100 ps before the next rising edge. The 65 rows cover a reset, a full enable with the window opening and running out, a hold, a full disable, en pulses of one and two periods, en falling before en_rf and rising again while the outputs unwind, en falling while the window is open, a reset while the window is open, a second enable after a disable, en low for one period with every output high, and a one-period reset with every output high. A test also derives en_win from en_rf over every row, so that the vectors cannot drift from the window rule, and holds the RTL's WINDOW, the chain of the XSPICE model and the vectors to the same length. Both readers fail on a garbled row (a wrong column count or a value other than 0 or 1), a missing or wrong header, a missing or empty file and an over-long line, and name the line.
+Both are held to the vectors of `tests/cases/enable_sequence.csv` by `tests/test_controller.py`. A row of the file is one clock period: rst_n and en are applied 20 ps after the rising edge that opens the row, and the expected en_bias, en_casc, en_rf and en_win are read 100 ps before the next rising edge. The 68 rows cover a reset, a full enable with the window opening and running out, a hold, a full disable, en pulses of one and two periods, en falling before en_rf and rising again while the outputs unwind, en falling while the window is open, a reset while the window is open, a second enable after a disable, en low for one period with every output high, and a one-period reset with every output high. A test also derives en_win from en_rf over every row, so that the vectors cannot drift from the window rule, and holds the window periods of the sizing target, the RTL's WINDOW, the chain of the XSPICE model and the vectors to the same length. Both readers fail on a garbled row (a wrong column count or a value other than 0 or 1), a missing or wrong header, a missing or empty file and an over-long line, and name the line.
 
 In the XSPICE model the inputs switch at 0.6 V above vss (adc_bridge), the flip-flops have 20 ps from clock or reset to output, and a dac_bridge gives 50 ps edges. Each output is the bridge's 0 to 1 V level multiplied by v(vdd, vss), so the outputs follow the supply pin through a ramp from 0 V. The wake bench feeds the driver's enable pins from the model through 100 ohm each, the on-resistance of a CMOS output stage, because an ideal source on the enable gates stalls the time step at the clock edges.
 
