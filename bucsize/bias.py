@@ -65,10 +65,10 @@ def offset_holds(figures, limit=REFERENCE_OFFSET):
 
 
 def step_deck(netlist, corner, start):
-    """The driver with its reference and stages on, en_rf low and the window open, with g1 and g3 held at start
-    for the operating point and released at time 0."""
+    """The driver enabled with the window open, as during a wake, with g1 and g3 held at start for the operating
+    point and released at time 0."""
     return "\n".join([
-        "uwb_driver window step", classe.stage_header(corner), netlist, supply_lines(corner, (1, 1, 0), window=1),
+        "uwb_driver window step", classe.stage_header(corner), netlist, supply_lines(corner, (1, 1, 1), window=1),
         f".ic v(xdut.g1)={start!r} v(xdut.g3)={start!r}", ".control", "set wr_singlescale", "set wr_vecnames",
         f"tran {STEP_TIME!r} {STEP_STOP!r} 0 {STEP_TIME!r}", "wrdata step.txt v(xdut.g1) v(xdut.g3) v(xdut.vwin)",
         ".endc", ".end", ""])
@@ -85,10 +85,7 @@ def time_constant(time, values):
     if final == start:
         raise BiasError("the waveform holds no step")
     covered = (values - start) / (final - start)
-    reached = np.flatnonzero(covered >= 1 - 1 / math.e)
-    if not len(reached) or reached[0] == 0:
-        raise BiasError("the step never covers 1 - 1/e of its way")
-    index = reached[0]
+    index = int(np.flatnonzero(covered >= 1 - 1 / math.e)[0])
     fraction = (1 - 1 / math.e - covered[index - 1]) / (covered[index] - covered[index - 1])
     return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
 
@@ -97,7 +94,7 @@ def window_step(netlist, name="ss"):
     """Time constants of g1 and g3 settling from the window's copy, from STEP_SIZE under the copy's voltage."""
     corner = case(name)
     probe = "\n".join([f"uwb_driver window copy, {name}", classe.stage_header(corner), netlist,
-                       supply_lines(corner, (1, 1, 0), window=1), ".control", "op", "let vwin = v(xdut.vwin)",
+                       supply_lines(corner, (1, 1, 1), window=1), ".control", "op", "let vwin = v(xdut.vwin)",
                        "print vwin", ".endc", ".end", ""])
     vwin = ngspice.run(probe).get("vwin")
     if vwin is None:

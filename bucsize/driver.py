@@ -29,6 +29,10 @@ BIAS_NODES = ("g1", "g2", "g3", "g4")
 # transmission gates are sized at ss from a unit gate of this width, with equal nmos and pmos
 UNIT_GATE = 10e-6
 PASS_STEP = 1e-3
+# time constants are taken at ss, where the switches are weakest and the MIM density is 1.1 times typical
+# (cornerCAP.lib, cap_wcs)
+SLOW = "ss"
+CMIM_SLOW = 1.1
 
 
 def _table(target, name, path):
@@ -199,11 +203,11 @@ def gate_for(resistance, corner_name, voltage, stack=1):
 
 
 def operating_row(density, corner="tt"):
-    """vgs, gm, cgg per metre of width at a current density (A/m), by interpolation in a gm/ID table."""
+    """vgs, gm, cgg and cgd per metre of width at a current density (A/m), by interpolation in a gm/ID table."""
     rows = devices.table(corner).rows
     if not rows[0, 1] <= density <= rows[-1, 1]:
         raise classe.TargetError(f"a current density of {density:g} A/m lies outside the {corner} gm/ID table")
-    return tuple(float(np.interp(density, rows[:, 1], rows[:, column])) for column in (0, 2, 4))
+    return tuple(float(np.interp(density, rows[:, 1], rows[:, column])) for column in (0, 2, 4, 5))
 
 
 @dataclass(frozen=True)
@@ -399,24 +403,32 @@ def size_driver(target_path, tuning=None, stage=None):
     headroom = (reference + divider) * bias_switch - ratio * reference * copy_switch
     values["rwin"] = resistor(values["rb1"]["resistance"] / ratio + headroom / (ratio * reference),
                               ratio * resistor_width)
-    _, gm, _ = operating_row(reference / mb["width"])
+    _, gm, _, _ = operating_row(reference / mb["width"], SLOW)
     source = 1 / (gm * values["mw"]["width"] + 1 / values["rwin"]["resistance"])
     if source > _value(window, "window", "source_resistance"):
         raise classe.TargetError(f"window.source_resistance: the copy of {values['mw']['width'] * 1e6:.2f} um gives "
                                  f"{source:.1f} ohm, over the largest of {window['source_resistance']:g} ohm")
 
     # bias nodes: the gate resistor and the source of its feed, against the capacitors and the gate on the node
-    def gate(device, current):
-        return operating_row(current / device["width"])[2] * device["width"]
+    # M1 and M3 each drive the source of a device of their own current, so the gain from gate to drain is about
+    # gm over the load's gm, and Cf and the gate-drain capacitance are taken that many times more
+    def point(device, current):
+        _, gm, cgg, cgd = operating_row(current / device["width"], SLOW)
+        return gm * device["width"], cgg * device["width"], cgd * device["width"]
 
+    gm1, cgg1, cgd1 = point(m1, first)
+    gm2, cgg2, _ = point(values["m2"], first)
+    gm3, cgg3, cgd3 = point(values["m3"], switch["current"])
     feed = values["rf_switch"]["resistance"]
     divider = 1 / (1 / values["rd1"]["resistance"] + 1 / values["rd2"]["resistance"])
-    cap = {name: classe.cmim_capacitance(values[name], values[name])
+    cap = {name: CMIM_SLOW * classe.cmim_capacitance(values[name], values[name])
            for name in ("c1", "cf", "c2", "cc3", "cg4")}
-    nodes = (BiasNode("g1", values["rg1"]["resistance"] + feed, cap["c1"] + cap["cf"] + gate(m1, first)),
-             BiasNode("g2", values["rg2"]["resistance"] + divider, cap["c2"] + gate(values["m2"], first)),
-             BiasNode("g3", values["rg3"]["resistance"] + feed, cap["cc3"] + gate(values["m3"], switch["current"])),
-             BiasNode("g4", values["rg4"]["resistance"] + divider, cap["cg4"] + gate(values["m3"], switch["current"])))
+    miller = gm1 / gm2
+    nodes = (BiasNode("g1", values["rg1"]["resistance"] + feed,
+                      cap["c1"] + cgg1 + (cap["cf"] + cgd1) * (1 + miller) - cgd1),
+             BiasNode("g2", values["rg2"]["resistance"] + divider, cap["c2"] + cgg2),
+             BiasNode("g3", values["rg3"]["resistance"] + feed, cap["cc3"] + cgg3 + cgd3),
+             BiasNode("g4", values["rg4"]["resistance"] + divider, cap["cg4"] + cgg3))
     periods = window.get("periods")
     if isinstance(periods, bool) or not isinstance(periods, int) or periods < 1:
         raise classe.TargetError(f"window.periods must be a whole number of at least 1, not {periods!r}")

@@ -10,8 +10,9 @@ ORIENTS = {"r0": (1, 0, 0, 1), "r90": (0, -1, 1, 0), "r180": (-1, 0, 0, -1), "r2
            "m0": (1, 0, 0, -1), "m45": (0, 1, 1, 0), "m90": (-1, 0, 0, 1), "m135": (0, -1, -1, 0)}
 KEYS = {"die", "device", "net"}
 DEVICE_KEYS = {"at", "anchor", "orient"}
-NET_KEYS = {"layer", "width", "path", "paths", "stub_layer", "stub_width", "stub"}
+NET_KEYS = {"layer", "width", "path", "paths", "stub_layer", "stub_width", "stub", "lanes"}
 STUB_KEYS = {"width", "layer"}
+LANE_KEYS = {"layer", "width", "path", "paths"}
 
 
 class FloorplanError(ValueError):
@@ -35,6 +36,7 @@ class Trunk:
     stub_layer: str
     stub_width: float
     stubs: dict = field(default_factory=dict)
+    lanes: list = field(default_factory=list)
 
     def segments(self):
         return [segment for points in self.paths for segment in zip(points, points[1:])]
@@ -98,21 +100,26 @@ def polyline(run, what):
     return points
 
 
-def trunk(net, table):
-    what = f"net {net}"
-    if not isinstance(table, dict):
-        raise FloorplanError(f"{what} is not a table")
-    unknown(table, NET_KEYS, what)
+def runs(table, what):
+    """The layer and the paths of a trunk or a lane."""
     for key in ("layer", "width"):
         if key not in table:
             raise FloorplanError(f"{what} has no {key}")
     if ("path" in table) == ("paths" in table):
         raise FloorplanError(f"{what} needs a path or a list of paths, and not both")
     layer_name = layer(table["layer"], what)
-    runs = [table["path"]] if "path" in table else table["paths"]
-    if not isinstance(runs, list) or not runs:
+    found = [table["path"]] if "path" in table else table["paths"]
+    if not isinstance(found, list) or not found:
         raise FloorplanError(f"{what}: paths is not a list of paths")
-    paths = [polyline(run, f"{what} path {number}") for number, run in enumerate(runs)]
+    return layer_name, [polyline(run, f"{what} path {number}") for number, run in enumerate(found)]
+
+
+def trunk(net, table):
+    what = f"net {net}"
+    if not isinstance(table, dict):
+        raise FloorplanError(f"{what} is not a table")
+    unknown(table, NET_KEYS, what)
+    layer_name, paths = runs(table, what)
     stub_layer = layer(table.get("stub_layer", layer_name), what)
     stub_width = width(table.get("stub_width", table["width"]), stub_layer, f"{what} stub_width")
     stubs = {}
@@ -126,8 +133,22 @@ def trunk(net, table):
         if "width" in own:
             entry["width"] = width(own["width"], entry.get("layer", stub_layer), f"{what} stub {device} width")
         stubs[device] = entry
+    lanes = []
+    found = table.get("lanes", [])
+    if not isinstance(found, list):
+        raise FloorplanError(f"{what}: lanes is not a list of tables")
+    for number, own in enumerate(found):
+        where = f"{what} lane {number}"
+        if not isinstance(own, dict):
+            raise FloorplanError(f"{where} is not a table")
+        unknown(own, LANE_KEYS, where)
+        lane_layer, lane_paths = runs(own, where)
+        if lane_layer == layer_name:
+            raise FloorplanError(f"{where} is on the trunk's own layer {layer_name}; make it a path of the trunk")
+        lanes.append(Trunk(net, lane_layer, width(own["width"], lane_layer, f"{where} width"), lane_paths, stub_layer,
+                           stub_width, stubs))
     return Trunk(net, layer_name, width(table["width"], layer_name, f"{what} width"), paths, stub_layer,
-                 stub_width, stubs)
+                 stub_width, stubs, lanes)
 
 
 def placement(device, table):

@@ -129,17 +129,20 @@ def route_nets(canvas, subckt, plan, placed):
     labelled = {}
     for net in route.routed(subckt):
         trunk = plan.trunks[net]
-        for points in trunk.paths:
-            canvas.run(trunk.layer, points, trunk.width, net, "trunk")
+        for run in [trunk] + trunk.lanes:
+            for points in run.paths:
+                canvas.run(run.layer, points, run.width, net, "trunk")
+        for lane in trunk.lanes:
+            canvas.stack(route.joint(trunk, lane), lane.layer, trunk.layer, net)
         for device, terminal in ends[net]:
             layer, width = trunk.stub(device)
-            stub = route.stub(net, placed[device].pins[terminal], trunk, layer, width)
+            stub, run = route.reach(net, placed[device].pins[terminal], trunk, layer, width)
             canvas.run(stub.layer, stub.points, stub.width, net, "stub")
             if stub.tab:
                 canvas.metal(stub.pin.layer, stub.tab, net, "tab", "x" if stub.pin.exit[0] else "y")
                 canvas.stack(stub.cuts, stub.pin.layer, stub.layer, net)
             if stub.junction:
-                canvas.stack(stub.junction, stub.layer, trunk.layer, net)
+                canvas.stack(stub.junction, stub.layer, run.layer, net)
         first = route.path_boxes(trunk.paths[0][:2], trunk.width)[0]
         where = ((first[0] + first[2]) / 2, (first[1] + first[3]) / 2)
         canvas.text(trunk.layer, net, where)
@@ -165,19 +168,19 @@ def slit_trunks(canvas, subckt, plan, placed):
     capacitors = [route.grow(placed[name].extent, tech.SLIT_CLEAR) for name, device in subckt.devices.items()
                   if device.kind.pcell == "cmim"]
     for net in route.routed(subckt):
-        trunk = plan.trunks[net]
-        if trunk.width <= tech.SLIT_LIMIT:
-            continue
-        metal = tech.metal(trunk.layer)
-        keepouts = capacitors + [route.grow(box, tech.SLIT_CLEAR) for box, _, _ in canvas.stacks]
-        keepouts += [route.grow(point + point, 2 * tech.SLIT_CLEAR) for layer, point in canvas.labels
-                     if layer == trunk.layer]
-        keepouts += [route.grow([value * canvas.layout.dbu for value in piece["box"]], tech.SLIT_CLEAR)
-                     for piece in canvas.pieces if piece["kind"] == "device" and piece["layer"] == trunk.layer]
-        for points in trunk.paths:
-            for (a, b), box in zip(zip(points, points[1:]), route.path_boxes(points, trunk.width)):
-                for slit in route.slits(box, a[1] == b[1], keepouts):
-                    canvas.box((metal.layer, tech.SLIT), slit)
+        for trunk in [plan.trunks[net]] + plan.trunks[net].lanes:
+            if trunk.width <= tech.SLIT_LIMIT:
+                continue
+            metal = tech.metal(trunk.layer)
+            keepouts = capacitors + [route.grow(box, tech.SLIT_CLEAR) for box, _, _ in canvas.stacks]
+            keepouts += [route.grow(point + point, 2 * tech.SLIT_CLEAR) for layer, point in canvas.labels
+                         if layer == trunk.layer]
+            keepouts += [route.grow([value * canvas.layout.dbu for value in piece["box"]], tech.SLIT_CLEAR)
+                         for piece in canvas.pieces if piece["kind"] == "device" and piece["layer"] == trunk.layer]
+            for points in trunk.paths:
+                for (a, b), box in zip(zip(points, points[1:]), route.path_boxes(points, trunk.width)):
+                    for slit in route.slits(box, a[1] == b[1], keepouts):
+                        canvas.box((metal.layer, tech.SLIT), slit)
 
 
 def check_placement(plan, placed):

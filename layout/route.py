@@ -219,6 +219,33 @@ def stub(net, pins, trunk, layer, width):
     return result
 
 
+def reach(net, pins, trunk, layer, width):
+    """The shortest stub to the trunk or to one of its lanes, and the run that it meets. The trunk wins a tie."""
+    best, failure = None, None
+    for run in [trunk] + trunk.lanes:
+        try:
+            found = stub(net, pins, run, layer, width)
+        except RouteError as error:
+            failure = failure or error
+            continue
+        if best is None or path_length(found.points) < path_length(best[0].points) - EPSILON:
+            best = (found, run)
+    if best is None:
+        raise failure
+    return best
+
+
+def joint(trunk, lane):
+    """The via stack that joins a lane to its trunk, a square of the lane's width on the first point of its first
+    path, which must lie on the trunk."""
+    point = lane.paths[0][0]
+    if not any(box[0] - EPSILON <= point[0] <= box[2] + EPSILON and box[1] - EPSILON <= point[1] <= box[3] + EPSILON
+               for box in trunk_boxes(trunk)):
+        raise RouteError(f"net {trunk.net}: the {lane.layer} lane starts at ({point[0]:g}, {point[1]:g}), off its "
+                         f"{trunk.layer} trunk")
+    return centred(point, lane.width, lane.width)
+
+
 def aligned(direction, begin, start, stop, width):
     """The box that runs from start to stop along direction, width wide around begin."""
     low, high = sorted((start, stop))

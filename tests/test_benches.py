@@ -273,10 +273,10 @@ def test_deck_leaves_models_cells_and_temperature_to_signoff(bench):
     assert lines[0].strip() and lines[0][0] not in ".*"
     assert lines[-1] == ".end"
     assert not [line for line in lines if re.match(r"(?i)\s*\.(lib|inc\w*|temp|subckt|options?\b.*\btemp)\b", line)]
-    assert "Xdut rf_in rf_out en_bias en_casc en_rf vdd 0 uwb_driver" in lines
+    assert "Xdut rf_in rf_out en_bias en_casc en_rf en_win vdd 0 uwb_driver" in lines
     sources = {words[1]: words[2:] for words in map(str.split, lines) if words and words[0].lower().startswith("v")}
     assert sources["supply"] == ["0", "{vdd}"]
-    assert "vdd" not in sources and all(net in sources for net in ENABLES)
+    assert "vdd" not in sources and all(net in sources for net in ENABLES + ("en_win",))
 
 
 @pytest.mark.parametrize("bench", ["sp.sp", "supply.sp"])
@@ -284,6 +284,8 @@ def test_enables_are_held_at_the_supply(bench):
     sources = {words[1]: words[2:] for words in map(str.split, (ROOT / "benches" / bench).read_text().splitlines())
                if words and words[0].lower().startswith("v")}
     assert all(sources[net] == ["0", "{vdd}"] for net in ENABLES)
+    # the wake window is closed in a steady state
+    assert sources["en_win"] == ["0", "0"]
 
 
 # bond wire

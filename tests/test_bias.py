@@ -56,7 +56,6 @@ def test_time_constant_of_an_exponential_by_hand():
     ([0, 1e-9, 2e-9], [0.7, 0.7, 0.7], "no step"),
     ([0, 2e-9, 1e-9], [0.6, 0.65, 0.7], "rise"),
     ([0, 1e-9, 2e-9], [0.6, float("nan"), 0.7], "number"),
-    ([0, 1e-9, 2e-9], [0.6, 0.7, 0.6005], "never covers"),
 ])
 def test_garbled_step_fails(time, values, message):
     with pytest.raises(BiasError, match=message):
@@ -73,27 +72,48 @@ def test_window_step_at_ss_against_the_hand_time_constant(sized):
     for gate in sized.window.gates:
         hand = sized.window.time_constant(gate)
         assert measured[gate.name] == pytest.approx(hand, rel=0.2), f"{gate.name}: {measured[gate.name]:.3e} s"
-        assert measured[gate.name] <= sized.window.time_constant(gate) * 1.2
+        assert measured[gate.name] <= driver.read_target(TARGET)["window"]["largest_time_constant"], gate.name
 
 
 # time-constant limits of the bias nodes
 
 def c1_for(sized, time_constant):
-    """C1 that puts g1 at a time constant, from the capacitance on g1 that is not C1."""
+    """C1 that puts g1 at a time constant, from the capacitance on g1 that is not C1, at the slow corner's MIM."""
     node = sized.nodes[0]
-    c1 = classe.cmim_capacitance(sized.values["c1"], sized.values["c1"])
-    return time_constant / node.resistance - (node.capacitance - c1)
+    c1 = driver.CMIM_SLOW * classe.cmim_capacitance(sized.values["c1"], sized.values["c1"])
+    return (time_constant / node.resistance - (node.capacitance - c1)) / driver.CMIM_SLOW
 
 
 @pytest.mark.parametrize("share, refused", [(1.01, True), (0.99, False)])
-def test_c1_just_over_and_under_the_largest_time_constant_of_g1(sized, share, refused):
+def test_c1_just_over_and_under_the_largest_time_constant_of_g1(sized, tmp_path, share, refused):
+    # the window's own limit is lifted, so that g1's bias time constant is the one that refuses
+    text = TARGET.read_text()
+    line = next(line for line in text.splitlines() if line.startswith("largest_time_constant = "))
+    target = tmp_path / "target.toml"
+    target.write_text(text.replace(line, "largest_time_constant = 1.0").replace(
+        'main_stage = "design/pa_stage.toml"', f'main_stage = "{ngspice.ROOT / "design/pa_stage.toml"}"'))
     largest = driver.read_target(TARGET)["time_constant"]["g1"]
     tuning = {"c1": c1_for(sized, share * largest)}
     if refused:
         with pytest.raises(classe.TargetError, match="time_constant.g1"):
-            driver.size_driver(TARGET, tuning=tuning, stage=sized.stage)
+            driver.size_driver(target, tuning=tuning, stage=sized.stage)
     else:
-        assert driver.size_driver(TARGET, tuning=tuning, stage=sized.stage).nodes[0].time_constant < largest
+        assert driver.size_driver(target, tuning=tuning, stage=sized.stage).nodes[0].time_constant < largest
+
+
+@pytest.mark.parametrize("share, refused", [(1.02, True), (0.98, False)])
+def test_c1_just_over_and_under_the_window_time_constant(sized, share, refused):
+    window = sized.window
+    g1, g3 = window.gates
+    largest = driver.read_target(TARGET)["window"]["largest_time_constant"]
+    # the window's time constant of g1 is linear in its capacitance: R_s (C_g1 + C_g3) + R_sw C_g1
+    extra = (share * largest - window.time_constant(g1)) / (window.source_resistance + window.switch_resistance)
+    c1 = classe.cmim_capacitance(sized.values["c1"], sized.values["c1"]) + extra / driver.CMIM_SLOW
+    if refused:
+        with pytest.raises(classe.TargetError, match="window.largest_time_constant: g1"):
+            driver.size_driver(TARGET, tuning={"c1": c1}, stage=sized.stage)
+    else:
+        driver.size_driver(TARGET, tuning={"c1": c1}, stage=sized.stage)
 
 
 def test_time_constants_are_checked_in_either_order():

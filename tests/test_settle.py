@@ -1,3 +1,5 @@
+import tomllib
+
 import numpy as np
 import pytest
 from scipy.linalg import expm
@@ -52,6 +54,15 @@ def test_settle_deck_enables_start_low_in_order():
                if words and words[0].lower().startswith("v")}
     for net, edge in EDGES.items():
         assert sources[net] == f"pwl(0 0 {edge * 1e9:g}n 0 {(edge + RISE) * 1e9:g}n {{vdd}})"
+
+
+def test_settle_deck_opens_the_window_with_en_rf_for_the_targets_periods():
+    window = tomllib.loads((ROOT / "design/uwb_driver.toml").read_text())["window"]
+    close = EDGES["en_rf"] + window["periods"] * window["clock"]
+    sources = {words[1]: " ".join(words[3:]) for words in map(str.split, (ROOT / "benches/settle.sp").read_text().splitlines())
+               if words and words[0].lower().startswith("v")}
+    assert sources["en_win"] == (f"pwl(0 0 {EDGES['en_rf'] * 1e9:g}n 0 {(EDGES['en_rf'] + RISE) * 1e9:g}n {{vdd}} "
+                                 f"{close * 1e9:g}n {{vdd}} {(close + RISE) * 1e9:g}n 0)")
 
 
 def test_settle_deck_has_no_random_element_or_initial_condition():

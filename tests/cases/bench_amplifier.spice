@@ -1,6 +1,6 @@
 * transconductor with shunt ports and a series r, l, c feedback, values from the test
 * the gain is gm only while every enable is at the supply
-.subckt uwb_driver rf_in rf_out en_bias en_casc en_rf vdd vss
+.subckt uwb_driver rf_in rf_out en_bias en_casc en_rf en_win vdd vss
 rinput rf_in vss {input_r}
 routput rf_out vss {output_r}
 rfeedback rf_out f1 {feedback_r}

@@ -1,5 +1,5 @@
 * rf_out and vdd follow rc filters on the three enables with unequal weights, so that each edge time shows
-.subckt uwb_driver rf_in rf_out en_bias en_casc en_rf vdd vss
+.subckt uwb_driver rf_in rf_out en_bias en_casc en_rf en_win vdd vss
 rbias en_bias nbias 1k
 cbias nbias vss 10p
 rcasc en_casc ncasc 1k
