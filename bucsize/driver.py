@@ -231,11 +231,19 @@ class Window:
     source_resistance: float
     switch_resistance: float
     gates: tuple
+    switch_capacitance: float = 0.0
 
     def time_constant(self, gate):
-        """Elmore time constant of a gate from the copy: its source resistance carries both gates."""
-        total = sum(node.capacitance for node in self.gates)
-        return self.source_resistance * total + self.switch_resistance * gate.capacitance
+        """Elmore time constant of a gate from the copy, through a stack of two gates of switch_resistance in all.
+
+        Each transmission gate puts half its channel capacitance (switch_capacitance) on either side, so the middle
+        node carries one whole and the gate and the copy's node half of it. The source resistance carries both
+        stacks.
+        """
+        half = self.switch_resistance / 2
+        own = gate.capacitance + self.switch_capacitance / 2
+        stacks = sum(node.capacitance + 2 * self.switch_capacitance for node in self.gates)
+        return self.source_resistance * stacks + half * (self.switch_capacitance + own) + half * own
 
 
 def check_time_constants(nodes, largest, window=None, window_largest=None):
@@ -434,7 +442,8 @@ def size_driver(target_path, tuning=None, stage=None):
         raise classe.TargetError(f"window.periods must be a whole number of at least 1, not {periods!r}")
     found = Window(periods=periods, clock=_value(window, "window", "clock"), current=ratio * reference,
                    source_resistance=source, switch_resistance=values["window_switch"]["resistance"],
-                   gates=(nodes[0], nodes[2]))
+                   gates=(nodes[0], nodes[2]), switch_capacitance=2 * cgg3 / values["m3"]["width"]
+                   * values["window_switch"]["width"])
     check_time_constants(nodes, {name: _value(largest, "time_constant", name) for name in BIAS_NODES}, found,
                          _value(window, "window", "largest_time_constant"))
     return Driver(target=path.as_posix(), stage=stage, values=values, vref=vref, nodes=nodes, window=found)

@@ -84,14 +84,19 @@ def c1_for(sized, time_constant):
     return (time_constant / node.resistance - (node.capacitance - c1)) / driver.CMIM_SLOW
 
 
+def lifted(tmp_path, prefix, value):
+    """The target with one limit lifted, so that another is the one that refuses."""
+    text = TARGET.read_text()
+    line = next(line for line in text.splitlines() if line.startswith(prefix))
+    target = tmp_path / "target.toml"
+    target.write_text(text.replace(line, f"{prefix}{value}").replace(
+        'main_stage = "design/pa_stage.toml"', f'main_stage = "{ngspice.ROOT / "design/pa_stage.toml"}"'))
+    return target
+
+
 @pytest.mark.parametrize("share, refused", [(1.01, True), (0.99, False)])
 def test_c1_just_over_and_under_the_largest_time_constant_of_g1(sized, tmp_path, share, refused):
-    # the window's own limit is lifted, so that g1's bias time constant is the one that refuses
-    text = TARGET.read_text()
-    line = next(line for line in text.splitlines() if line.startswith("largest_time_constant = "))
-    target = tmp_path / "target.toml"
-    target.write_text(text.replace(line, "largest_time_constant = 1.0").replace(
-        'main_stage = "design/pa_stage.toml"', f'main_stage = "{ngspice.ROOT / "design/pa_stage.toml"}"'))
+    target = lifted(tmp_path, "largest_time_constant = ", 1.0)
     largest = driver.read_target(TARGET)["time_constant"]["g1"]
     tuning = {"c1": c1_for(sized, share * largest)}
     if refused:
@@ -102,7 +107,8 @@ def test_c1_just_over_and_under_the_largest_time_constant_of_g1(sized, tmp_path,
 
 
 @pytest.mark.parametrize("share, refused", [(1.02, True), (0.98, False)])
-def test_c1_just_over_and_under_the_window_time_constant(sized, share, refused):
+def test_c1_just_over_and_under_the_window_time_constant(sized, tmp_path, share, refused):
+    target = lifted(tmp_path, "g1 = ", 1.0)
     window = sized.window
     g1, g3 = window.gates
     largest = driver.read_target(TARGET)["window"]["largest_time_constant"]
@@ -111,9 +117,9 @@ def test_c1_just_over_and_under_the_window_time_constant(sized, share, refused):
     c1 = classe.cmim_capacitance(sized.values["c1"], sized.values["c1"]) + extra / driver.CMIM_SLOW
     if refused:
         with pytest.raises(classe.TargetError, match="window.largest_time_constant: g1"):
-            driver.size_driver(TARGET, tuning={"c1": c1}, stage=sized.stage)
+            driver.size_driver(target, tuning={"c1": c1}, stage=sized.stage)
     else:
-        driver.size_driver(TARGET, tuning={"c1": c1}, stage=sized.stage)
+        driver.size_driver(target, tuning={"c1": c1}, stage=sized.stage)
 
 
 def test_time_constants_are_checked_in_either_order():
