@@ -303,13 +303,34 @@ class Driver:
         part = values["rka"]
         rows.append(("Rka", f"{part['resistance'] / 1e3:.1f} kohm",
                      f"rhigh w {part['width'] * 1e6:.2f} um, l {part['length'] * 1e6:.2f} um"))
-        for name in ("m1", "m2", "m3", "mb", "mka"):
+        for name in ("m1", "m2", "m3", "mb", "mka", "mw"):
             part = values[name]
             rows.append((name.upper(), f"{part['width'] * 1e6:.2f} um",
                          f"sg13_lv_nmos l {part['length'] * 1e6:g} um, ng {part['fingers']}"))
+        part = values["rwin"]
+        rows.append(("Rwin", f"{part['resistance']:.1f} ohm",
+                     f"rppd w {part['width'] * 1e6:.2f} um, l {part['length'] * 1e6:.2f} um"))
+        part = values["rm"]
+        rows.append(("Rm1, Rm3", f"{part['resistance'] / 1e3:.1f} kohm",
+                     f"rhigh w {part['width'] * 1e6:.2f} um, l {part['length'] * 1e6:.2f} um"))
+        for name, label, stack in (("rf_switch", "en_rf switch", "one"), ("window_switch", "window stack", "two")):
+            part = values[name]
+            rows.append((label, f"{part['resistance']:.1f} ohm",
+                         f"{stack} transmission gate{'s' if stack == 'two' else ''} of sg13_lv_nmos and sg13_lv_pmos "
+                         f"w {part['width'] * 1e6:.2f} um, ng {part['fingers']}, at ss"))
+        part = values["copy_switch"]
+        rows.append(("copy switches", f"{part['width'] * 1e6:.2f} um", f"two sg13_lv_pmos in series, ng {part['fingers']}"))
         width = max(len(row[0]) for row in rows)
         lines = [f"uwb_driver, reference at {self.vref:.3f} V at tt"]
         lines += [f"{name:<{width}}  {value:>12}  {detail}" for name, value, detail in rows]
+        lines.append("bias nodes at ss (gate resistor and feed, capacitance on the gate, time constant):")
+        lines += [f"  {node.name}  {node.resistance / 1e3:6.3f} kohm  {node.capacitance * 1e12:6.3f} pF  "
+                  f"{node.time_constant * 1e9:6.3f} ns" for node in self.nodes]
+        window = self.window
+        if window is not None:
+            lines.append(f"window: {window.periods} periods of {window.clock * 1e9:g} ns, copy {window.current * 1e3:.2f} mA "
+                         f"with {window.source_resistance:.1f} ohm at ss, time constant "
+                         + ", ".join(f"{gate.name} {window.time_constant(gate) * 1e9:.3f} ns" for gate in window.gates))
         return "\n".join(lines) + "\n"
 
 

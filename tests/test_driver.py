@@ -39,12 +39,17 @@ def test_missing_and_garbled_targets_fail_and_write_nothing(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, key", [
-    ("first = 4.0e-3", "first = -4.0e-3", "current.first"),
-    ("reference = 0.1e-3\n", "", "current.reference"),
+    ("first = 4.5e-3", "first = -4.5e-3", "current.first"),
+    ("reference = 0.4e-3\n", "", "current.reference"),
     ("m2_gm_over_id = 9.0", 'm2_gm_over_id = "nine"', "devices.m2_gm_over_id"),
     ("m2_gm_over_id = 9.0", "m2_gm_over_id = 40.0", "devices.m2_gm_over_id"),
     ("vcasc = 1.10", "vcasc = 1.2", "bias.vcasc"),
-    ("l3 = 7.541e-09", "l3 = nan", "tuning.l3"),
+    ("l3 = 8.999e-09", "l3 = nan", "tuning.l3"),
+    ("copy_ratio = 3", "copy_ratio = 2.5", "window.copy_ratio"),
+    ("periods = 3", "periods = 0", "window.periods"),
+    ("source_resistance = 140.0", "source_resistance = 80.0", "window.source_resistance"),
+    ("[window]", "[windows]", "[window]"),
+    ("[time_constant]", "[time_constants]", "[time_constant]"),
     ("[tuning]", "[tune]", "[tuning]"),
     ("band = [3.1e9, 4.8e9]", "band = [4.8e9, 3.1e9]", "band"),
     ('main_stage = "design/pa_stage.toml"', "main_stage = 3", "main_stage"),
@@ -54,8 +59,9 @@ def test_garbled_or_out_of_range_key_is_named(tmp_path, old, new, key):
 
 
 def test_current_split_just_over_the_supply_row_fails(tmp_path):
-    # 7.8 mA in the main stage, so 7.05 mA more in the first stage passes the 15 mA of idd_on by 0.1 mA
-    failed(tmp_path, target_with(tmp_path, "first = 4.0e-3", "first = 7.05e-3"), "15 mA")
+    # 7.8 mA in the main stage, 0.4 mA in the reference and 51 uA in the divider and keep-alive, so 6.85 mA more in
+    # the first stage passes the 15 mA of idd_on by 0.1 mA
+    failed(tmp_path, target_with(tmp_path, "first = 4.5e-3", "first = 6.85e-3"), "15 mA")
 
 
 def instances():
@@ -68,14 +74,18 @@ def width(element):
 
 def test_mirror_devices_at_the_current_density_of_m3():
     devices = instances()
-    assert width(devices["XM1"]) == pytest.approx(width(devices["XM3"]) * 4.0 / 7.8, rel=0.01)
-    assert width(devices["XMb"]) == pytest.approx(width(devices["XM3"]) * 0.1 / 7.8, rel=0.02)
+    assert width(devices["XM1"]) == pytest.approx(width(devices["XM3"]) * 4.5 / 7.8, rel=0.01)
+    # Mb takes whole fingers of M3's 2 um: 0.4 / 7.8 of 160 um is 4.1 fingers, so 4 of them
+    assert width(devices["XMb"]) == pytest.approx(8e-6, rel=1e-9) and devices["XMb"].values["ng"] == "4"
+    # the copy is three times Mb, finger for finger
+    assert width(devices["XMw"]) == pytest.approx(3 * 8e-6, rel=1e-9) and devices["XMw"].values["ng"] == "12"
 
 
 def test_bias_resistors_against_hand_values():
     table = (ngspice.ROOT / "cells/uwb_driver.table").read_text()
     vref = float(table.split("reference at ")[1].split()[0])
-    for name, ohms in (("Rb1", (1.2 - vref) / 0.1e-3), ("Rd1", (1.2 - 1.10) / 50e-6), ("Rd2", 1.10 / 50e-6)):
+    reference = 7.8e-3 / 160 * 8
+    for name, ohms in (("Rb1", (1.2 - vref) / reference), ("Rd1", (1.2 - 1.10) / 50e-6), ("Rd2", 1.10 / 50e-6)):
         row = next(line for line in table.splitlines() if line.startswith(name + " "))
         assert float(row.split()[1]) * 1e3 == pytest.approx(ohms, rel=0.002), name
     rka = next(line for line in table.splitlines() if line.startswith("Rka "))
