@@ -177,6 +177,11 @@ The findings below came from a reading of the whole driver as it landed (sizing,
      - high
      - A 1 ohm rsil in series with 100 pF of MIM across vdd damps the bond wire, and L4 is fed from vdd through a 5 ohm rsil into 50 pF of its own, which keeps the ripple that Lp puts on vdd off the first stage (``doc/sizing.md``, Supply feed). The sp deck and every later bench feed vdd through the bond wire.
      - ``benches/settle.sp`` in sign-off at tt, ss and ff on the extraction (rows vdd_settle and rf_out_settle of ``signoff/uwb_driver.toml``), the sp rows with the bond wire, ``tests/test_settle.py`` (decaying and sustained rings, rings just inside and past each row in both orders, a run that ends early, and the ff schematic against a run with a four times finer step) and ``tests/test_driver.py`` (the damping against the hand figure, the rsil values against a second simulation, and a least damping just over the design refused).
+   * - V2
+     - The en_rf switch was two stacked NMOS with their gates at vdd, so at ss it moved vbrf by 137 mV for 1 uA drawn through it, and Rka, connected while enabled, held the enabled g1 and g3 14.6 mV above vref at ss.
+     - high
+     - en_rf joins vref to vbrf through a transmission gate of 50 um devices (200 ohm at ss), the window stacks are transmission gates sized from their on-resistance at ss, and the keep-alive reaches vbrf through a transmission gate that en_rf opens. Correcting the bias cost about 0.7 dB of S21 at ss, which the retune took back with 4.5 mA in the first stage.
+     - ``tests/test_bias.py`` (|vbrf - vref| within 2 mV at tt, ss, ff and both crossings on the schematic, 0.04 mV at the most, with cases just inside and past the limit in both signs and a missing or garbled operating point failing) and ``tests/test_driver_dc.py``.
    * - V3
      - An ss wake run of 400 ns moved 0.014 dB over its last 50 ns, so a settling rule on the run itself took -15.94 dB(V) as final, 0.63 dB above a run started at the enabled operating point, and read t_wake 22.75 ns against the false final.
      - high
@@ -187,3 +192,8 @@ The findings below came from a reading of the whole driver as it landed (sizing,
      - high
      - The reorder fault patches the XSPICE sequencer and the RTL alike (``tests/faults/sequence_reordered.patch``), and both orders were run at tt, ss, ff and the two crossings on the schematic and the extraction before the fault entry. On the schematic the reordered sequence still wakes in 16.48 and 14.48 ns at tt while the right order does not settle, so the fault would not be caught there; the [[fault]] entry waits for t_wake to pass without it. The design was not slowed.
      - ``scripts/wake_orders.py`` (the order tables of ``doc/wake.md``), ``tests/test_controller.py`` (the patched copy asserts en_rf first in both descriptions), and the rows miss:wake:reorder_not_caught_tt and missing:fault:sequence_reordered of ``signoff/pending``.
+   * - V5
+     - A keep-alive replica cannot hold g1 and g3 to a few millivolts (180 to 249 mV low at 1 uA), and the step at d1 lifts g1 by 46 to 74 mV on every wake, so the gates settled with 28 and 42 ns through Rg1 and Rg3.
+     - high
+     - The wake is closed by settling. For three clock periods from the en_rf edge (en_win), a copy of Mb three times wider (97 ohm at ss, powered only with en_bias and en_win) drives g1 and g3 through stacks of two transmission gates (200 ohm at ss), and the target bounds the time constant of every bias node and of the window. Rg1 and Rg3 are 1 kohm, Rg2 2 kohm, and C1 and Cc3 come from a search held to those bounds (``doc/wake.md``, Bias network).
+     - ``tests/test_bias.py`` (the window's step at ss against the hand time constant, 1.935 against 1.735 ns on g1, and C1 just over and under each limit), ``tests/test_controller.py`` (en_win in the RTL and the XSPICE model against the vectors), ``scripts/wake_orders.py`` on the schematic and the extraction, ``scripts/crossings.py`` on the extraction, and the wake bench in sign-off at tt, ss and ff and over the 30 samples (``doc/wake.md``).

@@ -9,13 +9,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bucsize import classe, wake  # noqa: E402
+from bucsize import bias, wake  # noqa: E402
 
 PATCH = ROOT / "tests/faults/sequence_reordered.patch"
-
-# a crossing keeps its process corner's models and sheet resistances and takes the other extreme of temperature and vdd
-CASES = {"tt": ("tt", {}), "ss": ("ss", {}), "ff": ("ff", {}),
-         "ff 85 C 1.14 V": ("ff", {"temp": 85, "vdd": 1.14}), "ss -40 C 1.26 V": ("ss", {"temp": -40, "vdd": 1.26})}
 
 
 def deck_copy(folder, reordered):
@@ -32,8 +28,7 @@ def deck_copy(folder, reordered):
 def one(work, netlist, name, reordered):
     folder = work / f"{name.replace(' ', '_')}_{'reordered' if reordered else 'in_order'}"
     folder.mkdir(parents=True)
-    corner, changes = CASES[name]
-    header = wake.header_file(folder / "header.spice", classe.corners()[corner] | changes)
+    header = wake.header_file(folder / "header.spice", bias.case(name))
     bench = wake.Bench(deck_copy(folder, reordered), header, netlist, folder / "runs")
     row = []
     for level in wake.LEVELS_DBM:
@@ -54,7 +49,7 @@ def main(argv=None):
     work.mkdir(parents=True, exist_ok=False)
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(lambda job: one(work, Path(args.netlist).resolve(), *job),
-                                [(name, reordered) for name in CASES for reordered in (False, True)]))
+                                [(name, reordered) for name in bias.CASES for reordered in (False, True)]))
     print("| case | order | t_wake at -20 dBm (ns) | t_wake at -5 dBm (ns) |")
     print("|---|---|---|---|")
     for name, reordered, row in results:

@@ -163,3 +163,17 @@ def test_source_resistance_of_the_copy_against_a_simulation(sized):
     assert sized.window.source_resistance == pytest.approx(simulated, rel=0.15)
     assert math.isclose(sized.values["mw"]["width"] / sized.values["mb"]["width"],
                         driver.read_target(TARGET)["window"]["copy_ratio"])
+
+
+# crossing study
+
+def test_crossing_study_runs_the_two_crossings_and_refuses_a_missing_netlist(tmp_path):
+    import subprocess
+    import sys
+    done = subprocess.run([sys.executable, str(ngspice.ROOT / "scripts/crossings.py"), "--work", str(tmp_path / "runs"),
+                           "--netlist", str(tmp_path / "absent.spice")], capture_output=True, text=True, timeout=60)
+    assert done.returncode == 2 and "no netlist" in done.stderr
+    sys.path.insert(0, str(ngspice.ROOT / "scripts"))
+    import crossings
+    assert [bias.case(name)["temp"] for name in crossings.CROSSINGS] == [85, -40]
+    assert [bias.case(name)["process"] for name in crossings.CROSSINGS] == ["ff", "ss"]

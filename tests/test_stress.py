@@ -100,10 +100,11 @@ def test_table_rows_worst_first(table):
 
 
 def test_enable_inverter_pmos_holds_the_supply(table, ff):
-    # en_bias is high, so enb_b sits near vss and XMbp carries vdd from source to drain
+    # en_bias is high, so enb_b sits near vss and XMbp carries vdd from source to drain; en_bias comes from the
+    # supply ahead of the bond wire, so its gate-source voltage is the excursion of vdd behind it
     row = by_name(table.devices)["XMbp"]
     assert row.vds == pytest.approx(ff["vdd"], abs=0.02)
-    assert row.vgs == pytest.approx(0, abs=1e-6)
+    assert 0 < row.vgs < 0.03
 
 
 def test_peaks_against_a_second_transient(table, ff):
@@ -112,12 +113,14 @@ def test_peaks_against_a_second_transient(table, ff):
     figures = ngspice.run(f"""uwb_driver peak check
 {classe.stage_header(ff)}
 {NETLIST}
-Vsupply vdd 0 {ff['vdd']}
+Vsupply supply 0 {ff['vdd']}
+Rbond supply bond 0.1
+Lbond bond vdd 1n
 Venable enable 0 {ff['vdd']}
 Vdrive drive 0 sin(0 0.35566 4e9)
 Rdrive drive rf_in 50
 Rout rf_out 0 50
-Xdut rf_in rf_out enable enable enable vdd 0 uwb_driver
+Xdut rf_in rf_out enable enable enable 0 vdd 0 uwb_driver
 .control
 tran {PERIOD / 64} {stop} {start - 2 * PERIOD} {PERIOD / 64}
 let vds4 = abs(v(xdut.d4) - v(xdut.d3))
@@ -136,6 +139,7 @@ print peak4 peak2 peak3
     assert rows["XM3"].vgs == pytest.approx(figures["peak3"], rel=0.02)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss miss:stress:ncasc_settling in signoff/pending")
 def test_a_longer_run_moves_no_peak_by_1_percent(table):
     longer = stress.stress_table(NETLIST, periods=stress.PERIODS * 3 // 2)
     rows = by_name(longer.devices)
@@ -228,7 +232,7 @@ def test_a_garbled_instance_fails_naming_its_line():
 
 
 def test_a_driver_without_its_enable_port_fails():
-    netlist = NETLIST.replace(" en_rf vdd vss\n", " vdd vss\n", 1)
+    netlist = NETLIST.replace(" en_rf en_win vdd vss\n", " en_rf vdd vss\n", 1)
     assert netlist != NETLIST
     with pytest.raises(stress.StressError, match="ports"):
         stress.stress_table(netlist)

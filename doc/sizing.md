@@ -8,7 +8,8 @@
 | rf_out | output | RF output into 50 ohm, DC-blocked by Cs |
 | en_bias | input | high turns on the bias switch above Rb1 and the divider |
 | en_casc | input | high releases the cascode gates of M2 and M4 |
-| en_rf | input | high joins the main reference to Rg1 and Rg3 |
+| en_rf | input | high joins the main reference to Rg1 and Rg3 and cuts the keep-alive off them |
+| en_win | input | the wake window, high drives g1 and g3 from the copy of the reference |
 | vdd | supply | 1.2 V nominal |
 | vss | ground | substrate and ground |
 
@@ -16,17 +17,17 @@
 
 M1 is the common-source input device, matched by C1, L1 and the shunt feedback Rf, Cf from d1 to g1. Its drain current flows through the choke L3 into the source of M2, whose source s2 is bypassed by C3, and C2 couples d1 to the gate of M2, so M1 and M2 form two common-source stages on one current. M2 drives L4 to vdd. The interstage is the series L6, the shunt C6 and the series Cc3 to g3, and Cc3 blocks the DC path from vdd through L4 and L6 to the gate of M3. The main stage is the stage of the main stage notes (M3, M4, Cg4, Rg4, Lp, Cp, Ls, Cs), sized by `bucsize.classe` from `design/pa_stage.toml`. Two 2 pF capacitors decouple vdd at the feeds of L4 and Lp.
 
-The PMOS switch XMsw feeds the node vsw while en_bias is high. Rb1 runs from vsw into the diode-connected Mb (the main reference vref), and the divider Rd1, Rd2 sets the cascode gate voltage vcasc, from which Rg2 biases M2 and Rg4 biases M4. While en_bias is low, XMref pulls vref to vss and vsw falls with it. While en_casc is low, a stack of two NMOS (the upper gate at vdd) pulls vcasc to vss. en_rf joins vref to vbrf, the node of Rg1 and Rg3, through two NMOS in series. The keep-alive Rka (rhigh) and the replica XMka hold vbrf, and with it g1 and g3, near bias while the driver is disabled.
+The PMOS switch XMsw feeds the node vsw while en_bias is high. Rb1 runs from vsw into the diode-connected Mb (the main reference vref), and the divider Rd1, Rd2 sets the cascode gate voltage vcasc, from which Rg2 biases M2 and Rg4 biases M4. While en_bias is low, XMref pulls vref to vss and vsw falls with it. While en_casc is low, a stack of two NMOS (the upper gate at vdd) pulls vcasc to vss. en_rf joins vref to vbrf, the node of Rg1 and Rg3, through a transmission gate. The keep-alive Rka (rhigh) and the replica XMka hold vbrf, and with it g1 and g3, near bias while the driver is disabled, through a transmission gate that en_rf opens. While en_win is high, a copy of Mb three times wider drives g1 and g3 through stacks of two transmission gates (the wake notes, Bias network).
 
 ## Method
 
 1. The main stage is sized first, and its bias voltage of M3 at tt is the reference voltage vref.
-2. M1 and Mb take the current density of M3 (`current.first` and `current.reference`), so one reference voltage biases M1 and M3 as mirrors of Mb. M2 takes its width from the gm/ID table at tt for the current of M1 at `devices.m2_gm_over_id`.
-3. Rb1 is (vdd - vref) / Iref. Rd1 and Rd2 carry `current.divider` and put vcasc at `bias.vcasc`. Rka is (vdd - vref) / `current.keep_alive`. The keep-alive device is 0.15 um wide, and its length (`devices.keep_alive_length`) was set by simulation, because so narrow a device draws 5.5 uA at 0.7 V with l = 0.95 um, far more than W/L scaling from M3 predicts.
-4. C1, L1, Rf, Cf, L3, C2, C3, L4, L6, C6 and Cc3 are the tuning of the target. `python3 -m bucsize.stagger` finds it by a Nelder-Mead search, for a fixed count of evaluations, on the logarithms of these values. Each evaluation sizes the netlist and runs an .sp analysis from 1 to 12 GHz at tt, ss and ff, and the search keeps the tuning with the greatest least margin, where every sp row is held 1 dB inside its limit (10 times the margin of K and |Delta|) and S21 over the band within 2 dB of S21 at 4.0 GHz. The committed tuning came from `python3 -m bucsize.stagger --evaluations 300`, started from the tuning of an earlier exploratory search with ideal resistors and capacitors, and reached a least margin of 1.593 dB. Cc3 was then cut from 9.66 pF to 8.3 pF, because a cap_cmim plate may not exceed 75 um square (SG13G2 Layout Rules, MIM.g), which moved the least margin to 1.588 dB. `bucsize.classe` refuses a larger plate, so the search cannot return one.
+2. M1 and Mb take the current density of M3 (`current.first` and `current.reference`), so one reference voltage biases M1 and M3 as mirrors of Mb. Mb takes whole fingers of M3's own 2 um finger (4 fingers, 0.39 mA), because a narrower finger moves the diode voltage by several millivolts. M2 takes its width from the gm/ID table at tt for the current of M1 at `devices.m2_gm_over_id`.
+3. Rb1 is (vdd - vref) / Iref. Rd1 and Rd2 carry `current.divider` and put vcasc at `bias.vcasc`. Rka is (vdd - vref) / `current.keep_alive`. The keep-alive device is 0.15 um wide, and its length (`devices.keep_alive_length`) was set by simulation, because so narrow a device draws 5.5 uA at 0.7 V with l = 0.95 um, far more than W/L scaling from M3 predicts. The switches that pass vref are sized at ss from the on-resistance of a 10 um transmission gate simulated there, and the window copy, Rwin and the time-constant limits follow the `[window]` and `[time_constant]` tables (the wake notes, Bias network).
+4. C1, L1, Rf, Cf, L3, C2, C3, L4, L6, C6 and Cc3 are the tuning of the target. `python3 -m bucsize.stagger` finds it by a Nelder-Mead search, for a fixed count of evaluations, on the logarithms of these values. Each evaluation sizes the netlist and runs an .sp analysis from 1 to 12 GHz at tt, ss and ff with vdd through the bond wire, and the search keeps the tuning with the greatest least margin, where every sp row is held 1 dB inside its limit (10 times the margin of K and |Delta|) and S21 over the band within 2 dB of S21 at 4.0 GHz. A tuning that breaks a time-constant limit is refused by the sizing and counts as the worst margin. The search adds the `[wiring]` capacitances of the target to the RF nets, half of what the extraction of commit 2f35cec put between each net and ground, the share that brought the old schematic's S21 at 4.0 GHz to within 0.7 dB of that extraction's at every corner. The committed tuning came from `python3 -m bucsize.stagger --evaluations 300` with `current.first` at 4.5 mA (least margin 1.280 dB; 4.0 mA reached 0.056 dB), and the window stacks were then widened from 300 to 200 ohm at ss, which moved the least margin to 0.953 dB.
 5. Spirals are synthesised with `bucsize.spiral`, capacitors are square cap_cmim plates and resistors unbent rppd (rhigh for Rka), as in the main stage.
 
-The closed-form stagger pair (below) is not the seed of the search, and C2 comes from the search rather than from a resonance with the gate capacitance of M2 (listed as `miss:sizing:reuse_c2`).
+The closed-form stagger pair (below) is not the seed of the search, and C2 comes from the search rather than from a resonance with the gate capacitance of M2 (listed as `miss:sizing:reuse_c2`). The search holds no bar on the gain at ff, which reaches 22.9 dB at 4.0 GHz with the wiring estimate against 14.0 dB at ss, and the peak voltages at ff follow it (Stress).
 
 ## Derivations
 
@@ -74,40 +75,52 @@ The element table of the default target stands here as `python3 -m bucsize size`
 ```
 * generated by bucsize (python3 -m bucsize size)
 uwb_driver, reference at 0.705 V at tt
-L1         1.191 nH  inductor2 w 8 um, s 2.1 um, d 136.39 um, 2 turns, Wheeler 1.191 nH
-L3         7.541 nH  inductor2 w 8 um, s 2.1 um, d 226.75 um, 4 turns, Wheeler 7.541 nH
-L4         7.091 nH  inductor2 w 8 um, s 2.1 um, d 214.79 um, 4 turns, Wheeler 7.091 nH
-L6         3.103 nH  inductor2 w 8 um, s 2.1 um, d 166.86 um, 3 turns, Wheeler 3.103 nH
-Lp         1.452 nH  inductor2 w 8 um, s 2.1 um, d 161.79 um, 2 turns, Wheeler 1.452 nH
-Ls         2.049 nH  inductor2 w 8 um, s 2.1 um, d 218.3 um, 2 turns, Wheeler 2.049 nH
-C1        4228.3 fF  cap_cmim 53.04 um square
-Cf        1347.6 fF  cap_cmim 29.92 um square
-C2         611.0 fF  cap_cmim 20.13 um square
-C3         962.7 fF  cap_cmim 25.28 um square
-C6         103.9 fF  cap_cmim 8.27 um square
-Cc3       8299.3 fF  cap_cmim 74.33 um square
-Cg4        199.9 fF  cap_cmim 11.49 um square
-Cp         343.5 fF  cap_cmim 15.08 um square
-Cs         769.1 fF  cap_cmim 22.59 um square
-Cdec      1999.8 fF  cap_cmim 36.46 um square
-Rf       0.258 kohm  rppd w 2.00 um, l 1.72 um
-Rg1      5.000 kohm  rppd w 1.00 um, l 19.08 um
-Rg2      5.000 kohm  rppd w 1.00 um, l 19.08 um
-Rg3      5.000 kohm  rppd w 1.00 um, l 19.08 um
-Rg4      2.000 kohm  rppd w 1.00 um, l 7.47 um
-Rb1      4.950 kohm  rppd w 1.00 um, l 18.88 um
-Rd1      2.000 kohm  rppd w 1.00 um, l 7.47 um
-Rd2     22.000 kohm  rppd w 1.00 um, l 84.85 um
-Cdamp      99.99 pF  12 cap_cmim 74.48 um square
-Rdamp     0.999 ohm  rsil w 20.00 um, l 1.57 um, damping 0.174 of the 1 nH bond wire
-Riso      4.998 ohm  rsil w 10.00 um, l 5.86 um, feed of L4
-Ciso       50.00 pF  6 cap_cmim 74.48 um square
-Rka      495.0 kohm  rhigh w 0.50 um, l 167.32 um
-M1         81.90 um  sg13_lv_nmos l 0.13 um, ng 42
-M2        135.32 um  sg13_lv_nmos l 0.13 um, ng 68
-M3        160.00 um  sg13_lv_nmos l 0.13 um, ng 80
-MB          2.06 um  sg13_lv_nmos l 0.13 um, ng 2
-MKA         0.15 um  sg13_lv_nmos l 10 um, ng 1
+L1                 1.560 nH  inductor2 w 8 um, s 2.1 um, d 172.12 um, 2 turns, Wheeler 1.560 nH
+L3                 8.999 nH  inductor2 w 8 um, s 2.1 um, d 264.96 um, 4 turns, Wheeler 8.999 nH
+L4                 9.239 nH  inductor2 w 8 um, s 2.1 um, d 271.18 um, 4 turns, Wheeler 9.239 nH
+L6                 3.233 nH  inductor2 w 8 um, s 2.1 um, d 172.87 um, 3 turns, Wheeler 3.233 nH
+Lp                 1.452 nH  inductor2 w 8 um, s 2.1 um, d 161.79 um, 2 turns, Wheeler 1.452 nH
+Ls                 2.049 nH  inductor2 w 8 um, s 2.1 um, d 218.3 um, 2 turns, Wheeler 2.049 nH
+C1                3322.4 fF  cap_cmim 47.01 um square
+Cf                 325.2 fF  cap_cmim 14.67 um square
+C2                 634.3 fF  cap_cmim 20.51 um square
+C3                2645.2 fF  cap_cmim 41.94 um square
+C6                  32.3 fF  cap_cmim 4.59 um square
+Cc3               2158.4 fF  cap_cmim 37.88 um square
+Cg4                199.9 fF  cap_cmim 11.49 um square
+Cp                 343.5 fF  cap_cmim 15.08 um square
+Cs                 769.1 fF  cap_cmim 22.59 um square
+Cdec              1999.8 fF  cap_cmim 36.46 um square
+Rf               0.317 kohm  rppd w 2.00 um, l 2.17 um
+Rg1              1.000 kohm  rppd w 1.00 um, l 3.60 um
+Rg2              2.000 kohm  rppd w 1.00 um, l 7.47 um
+Rg3              1.000 kohm  rppd w 1.00 um, l 3.60 um
+Rg4              2.000 kohm  rppd w 1.00 um, l 7.47 um
+Rb1              1.269 kohm  rppd w 1.00 um, l 4.64 um
+Rd1              2.000 kohm  rppd w 1.00 um, l 7.47 um
+Rd2             22.000 kohm  rppd w 1.00 um, l 84.85 um
+Cdamp              99.99 pF  12 cap_cmim 74.48 um square
+Rdamp             0.999 ohm  rsil w 20.00 um, l 1.57 um, damping 0.174 of the 1 nH bond wire
+Riso              4.998 ohm  rsil w 10.00 um, l 5.86 um, feed of L4
+Ciso               50.00 pF  6 cap_cmim 74.48 um square
+Rka              495.0 kohm  rhigh w 0.50 um, l 167.32 um
+M1                 92.12 um  sg13_lv_nmos l 0.13 um, ng 47
+M2                152.46 um  sg13_lv_nmos l 0.13 um, ng 77
+M3                160.00 um  sg13_lv_nmos l 0.13 um, ng 80
+MB                  8.00 um  sg13_lv_nmos l 0.13 um, ng 4
+MKA                 0.15 um  sg13_lv_nmos l 7 um, ng 1
+MW                 24.00 um  sg13_lv_nmos l 0.13 um, ng 12
+Rwin              420.7 ohm  rppd w 3.00 um, l 4.59 um
+Rm1, Rm3          20.0 kohm  rhigh w 0.50 um, l 6.66 um
+en_rf switch      199.6 ohm  one transmission gate of sg13_lv_nmos and sg13_lv_pmos w 50.00 um, ng 25, at ss
+window stack      199.6 ohm  two transmission gates of sg13_lv_nmos and sg13_lv_pmos w 100.00 um, ng 50, at ss
+copy switches     100.00 um  two sg13_lv_pmos in series, ng 50
+bias nodes at ss (gate resistor and feed, capacitance on the gate, time constant):
+  g1   1.200 kohm   4.456 pF   5.345 ns
+  g2   3.833 kohm   0.891 pF   3.415 ns
+  g3   1.200 kohm   2.655 pF   3.185 ns
+  g4   3.833 kohm   0.430 pF   1.648 ns
+window: 3 periods of 2 ns, copy 1.17 mA with 97.2 ohm at ss, time constant g1 1.735 ns, g3 1.375 ns
 ```
 
 ## Results on the schematic

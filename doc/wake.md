@@ -1,6 +1,38 @@
 # Wake
 
-The driver is enabled in three steps by a sequencer outside the block. en_bias turns on the main reference and the cascode divider, en_casc releases the cascode gates of M2 and M4, which starts the stage currents, and en_rf joins the main reference to the gate resistors Rg1 and Rg3. While disabled, g1 and g3 are held by the keep-alive replica, so that the wake has to settle only the difference between the held and the enabled gate voltage.
+The driver is enabled in three steps by a sequencer outside the block. en_bias turns on the main reference and the cascode divider, en_casc releases the cascode gates of M2 and M4, which starts the stage currents, and en_rf joins the main reference to the gate resistors Rg1 and Rg3. While disabled, g1 and g3 are held near their bias by the keep-alive replica. The wake is closed by settling rather than by holding: for a window of three clock periods from the en_rf edge (en_win), switches drive g1 and g3 from a low-impedance copy of the reference, which settles the difference between the held and the enabled gate voltage and the step that the stage current puts on d1.
+
+## Bias network
+
+| Part | Devices | Enabled | Disabled |
+|---|---|---|---|
+| main reference | XMsw, Rb1, XMb (8 um, 4 fingers of M3's 2 um, 0.39 mA at tt) | vref at 0.686 V at tt | XMref pulls vref to vss |
+| en_rf switch | XMr1 and XMr2, one transmission gate of 50 um each, 200 ohm at ss | joins vref to vbrf | open |
+| gate resistors | Rg1 and Rg3, 1 kohm each | bias g1 and g3 from vbrf | |
+| keep-alive | Rka (495 kohm), XMka (0.15 by 7 um), transmission gate XMk1, XMk2 | cut off vbrf | holds vbrf, and through Rg1 and Rg3 the gates |
+| window copy | XMwb and XMww (100 um pmos each, in series), Rwin, XMw (24 um, 3 times Mb) | powered while en_bias and en_win are both high | unpowered |
+| window stacks | XMw1a to XMw1d onto g1 and XMw3a to XMw3d onto g3, two transmission gates of 100 um each, 200 ohm in all at ss | drive the gates from vwin during the window | open, with the middle node held at vbrf by Rm1 and Rm3 (20 kohm) |
+
+The copy is XMb drawn three times wider at the same current density, with Rwin as Rb1 drawn three times wider. Its two supply switches drop more than XMsw, so Rwin is shortened by the difference of their on-resistances at tt, and vwin stands within 0.22 mV of vref at tt, ss, ff and both crossings on the schematic with the window open (an .op of the committed schematic with every enable and the window high). Its source resistance is 97.2 ohm at ss (1/gm of XMw from the ss gm/ID table in parallel with Rwin), against the largest of 140 ohm that the target states. The copy draws 1.17 mA during the window only, so the idd_on and idd_off rows do not see it. A reordered sequence that asserts en_rf before en_bias opens the window onto an unpowered copy, because XMwb follows en_bias.
+
+The copy's supply switch XMww has an inverter of its own (XMyp, XMyn) whose pull-up is a 0.3 um pmos. When en_win falls, the window switches open within the fast inverter's delay and the copy stays powered for about a nanosecond more, so that the gates are not dragged toward a collapsing vwin. With one inverter for both, the gates stepped by about 7.6 mV when the window closed, in an exploratory schematic run at tt of an earlier tuning that is not committed.
+
+The window stacks see the whole swing of g1 and g3 while they are open-circuit. A middle node left floating was pumped to about 0.3 V by the gate-side transmission gate, which conducts at the extremes of the g3 swing (about -0.5 to 1.56 V at ff with -5 dBm), and the wake at ff with -5 dBm then carried a tail of +0.15 dB (exploratory schematic runs of an earlier tuning, `scripts/wake_orders.py` and the stress table, not committed). Rm1 and Rm3 hold each middle node at vbrf, and the same run with them read the envelope within 0.01 dB of its final value from 30 ns on.
+
+The target states, and `bucsize.driver` checks, the largest time constant of each bias node and of the window:
+
+| Node | Feed | Capacitance at ss | Time constant at ss | Largest |
+|---|---|---|---|---|
+| g1 | Rg1 and the en_rf switch, 1.2 kohm | C1, Cf and the gate-drain capacitance of M1 taken 1 + gm1/gm2 times, the gate of M1: 4.456 pF | 5.345 ns | 6 ns |
+| g2 | Rg2 and the divider, 3.83 kohm | C2 and the gate of M2: 0.891 pF | 3.415 ns | 4 ns |
+| g3 | Rg3 and the en_rf switch, 1.2 kohm | Cc3, the gate of M3 and its gate-drain capacitance: 2.655 pF | 3.185 ns | 6 ns |
+| g4 | Rg4 and the divider, 3.83 kohm | Cg4 and the gate of M4: 0.430 pF | 1.648 ns | 3 ns |
+| g1 from the window | copy and stack | as above, with the channel of each transmission gate | 1.735 ns | 2 ns |
+| g3 from the window | copy and stack | as above | 1.375 ns | 2 ns |
+
+The capacitors are taken at the MIM density of ss (1.1 times typical, cap_wcs), the gate and gate-drain capacitances from the ss gm/ID table. The window's figure is the Elmore time constant of the tree from the copy: the source resistance carries both stacks, each stack its own gate, and each transmission gate puts half its channel capacitance on either side. A step of g1 and g3 at ss on the schematic (`bucsize.bias.window_step`, the driver enabled and the window open, both gates released 30 mV under vwin) settles with 1.935 ns on g1, 11.5 % above the hand figure, which leaves out the junctions of the switches (`tests/test_bias.py`).
+
+C1 and Cc3 are no longer at the upper bound of the tuning search. The search runs against these limits, so C1 (3.32 pF) stops at the window's limit on g1 and Cc3 (2.16 pF) is about ten times the gate capacitance of M3.
 
 ## Enable sequencer
 
@@ -23,7 +55,7 @@ en_win is en_rf and not w3, so the window opens at the en_rf edge and closes thr
 | rst_n | input | active-low asynchronous reset, clears every output at once |
 | en | input | enable request |
 | en_bias, en_casc, en_rf | output | the driver's enables |
-| en_win | output | the wake window; the driver has no en_win pin yet, so the wake bench leaves it open |
+| en_win | output | the wake window, to the driver's en_win pin |
 
 When en is taken high at a clock edge, en_bias is asserted at that edge, en_casc one period later and en_rf one period after that. When en falls, the outputs are released in the reverse order (en_rf, en_casc, en_bias), one period apart. An en pulse shorter than the sequence unwinds: the outputs step back down in reverse order from wherever they had got, so that the outputs always form a thermometer code (en_rf implies en_casc, which implies en_bias). EN taken just after a clock edge is seen one period later, which is the worst phase, so en_bias follows EN by up to 2 ns and en_rf by up to 6 ns.
 
