@@ -35,6 +35,11 @@ FIT_SPACE = (2.1, 3.0)
 FIT_LARGEST = 300.0
 FIT_LEAST_ONE_TURN = 150.0
 
+# the inductor2 PCell draws its fill blocker 30 um outside the metal, and no GatPoly:nofill shape may be wider than
+# 400 um (SG13G2 Layout Rules, GFil.i)
+NOFILL_MARGIN = 30.0
+NOFILL_LARGEST = 400.0
+
 # SG13G2 Process Specification, sections 2.13, 2.14, 2.16 and 2.17
 RSH_TM1 = 0.018
 RSH_TM2 = 0.011
@@ -453,6 +458,11 @@ def best(candidates):
     return max(candidates, key=lambda candidate: candidate.quality)
 
 
+def nofill_extent(geometry):
+    """Width (um) of the fill blocker that the PCell draws over a spiral."""
+    return geometry.d + 2 * (geometry.turns * geometry.w + (geometry.turns - 1) * geometry.s) + 2 * NOFILL_MARGIN
+
+
 def synthesize(target, w, s, turns=None):
     """Geometry whose Wheeler inductance is closest to target (H) for w and s (um), with d on the 0.01 um grid.
 
@@ -474,10 +484,12 @@ def synthesize(target, w, s, turns=None):
         options = [Geometry(w, s, round(min(FIT_LARGEST, max(least, step * GRID)), 2), n)
                    for step in (math.floor(d / GRID), math.ceil(d / GRID))]
         geometry = check_fit_range(min(options, key=lambda option: abs(wheeler_inductance(option) - target)))
+        if nofill_extent(geometry) > NOFILL_LARGEST + 1e-9:
+            continue
         candidates.append(Synthesis(geometry, wheeler_inductance(geometry), pi_model(geometry).quality(), target))
     if not candidates:
-        raise SpiralError(f"no inductor2 with w = {w} um and s = {s} um in the fitted range reaches "
-                          f"{target * 1e9:.4g} nH")
+        raise SpiralError(f"no inductor2 with w = {w} um and s = {s} um in the fitted range and within the "
+                          f"{NOFILL_LARGEST:g} um fill blocker of GFil.i reaches {target * 1e9:.4g} nH")
     return best(candidates)
 
 

@@ -232,7 +232,7 @@ def test_committed_floorplan_covers_the_committed_schematic(cell):
 def test_driver_ports_start_on_their_edges():
     plan = floorplan.load(ROOT / "layout" / "uwb_driver.toml")
     edges = {"rf_in": "left", "rf_out": "right", "en_bias": "bottom", "en_casc": "bottom", "en_rf": "bottom",
-             "vdd": "bottom", "vss": "bottom"}
+             "en_win": "bottom", "vdd": "bottom", "vss": "bottom"}
     for net, edge in edges.items():
         x, y = plan.trunks[net].paths[0][0]
         assert {"left": x == 0.0, "right": x == plan.die[0], "bottom": y == 0.0}[edge], f"{net} starts at ({x}, {y})"

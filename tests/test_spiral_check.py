@@ -274,8 +274,8 @@ def test_built_cell_with_one_turn_more_fails(tmp_path, capsys):
     shutil.copy(gds, tmp_path / "uwb_driver.gds")
     shutil.copy(gds.with_suffix(".routing.json"), tmp_path / "uwb_driver.routing.json")
     schematic = (ROOT / "cells" / "uwb_driver.spice").read_text()
-    assert "d=166.86u nr_r=3" in schematic
-    (tmp_path / "uwb_driver.spice").write_text(schematic.replace("d=166.86u nr_r=3", "d=166.86u nr_r=2"))
+    assert "d=172.87u nr_r=3" in schematic
+    (tmp_path / "uwb_driver.spice").write_text(schematic.replace("d=172.87u nr_r=3", "d=172.87u nr_r=2"))
     code, _, err = run(tmp_path / "uwb_driver.gds", tmp_path / "uwb_driver.spice", capsys, cell="uwb_driver")
     assert code == 1
     assert "L6 turns: drawn 3, netlist 2" in err

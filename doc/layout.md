@@ -30,50 +30,71 @@ The substrate terminals of M3, M4, Rg4, Lp and Ls reach vss through the substrat
 
 ## uwb_driver
 
-The cell is 1485 um by 860 um (1.28 mm2). A spine 100 um high runs along the die between two rows of spirals. L3 and L6 stand below it with their leads up at y = 385 um, and L1 and L4 above it with their leads down at y = 485 um, so that L1 faces L3 and L4 faces L6 across the spine. The RF devices stand in the spine between the leads they join. The main stage is pa_stage's floorplan moved by (841.25, 481.77) um, so Lp and Ls keep their arrangement with the d4 plate between their leads, and the channel that led to the lower edge of pa_stage opens onto the spine. rf_in enters at the left edge and rf_out leaves at the right edge under Ls, both on the spine. The enables enter at the lower edge under the bias block, and both supplies enter at the lower edge right of it, beside the damped decoupling.
+The cell is 1535 um by 916 um (1.41 mm2). A spine 100 um high runs along the die between two rows of spirals. L3 and L6 stand below it with their leads up at y = 405 um, and L1 and L4 above it with their leads down at y = 505 um, so that L1 faces L3 and L4 faces L6 across the spine. The RF devices stand in the spine between the leads they join. The main stage is pa_stage's floorplan moved by (891.25, 501.77) um, so Lp and Ls keep their arrangement with the d4 plate between their leads, and the channel that led to the lower edge of pa_stage opens onto the spine. rf_in enters at the left edge and rf_out leaves at the right edge under Ls, both on the spine. The enables enter at the lower edge under the bias block, and both supplies enter at the lower edge right of it, beside the damped decoupling.
 
-M1 stands upright under the g1 lead of L1, with its upper gate pad stacked straight up into the g1 trunk and its drain bus under the d1 trunk, which runs down to the d1 lead of L3. C1 stands left of the in1 lead, with its top plate on the rf_in trunk. Cf stands right of the g1 trunk, Rg1 lies under the g1 trunk and Cf, and Rf and C2 stand right of the d1 trunk.
+The die is 50 um wider and 56 um taller than the 1485 um by 860 um it had before the wake window. L3 is now 401.6 um across, so the spine and everything above it stand 20 um higher, which leaves 3.4 um between L3 and the lower edge, and L4, now 407.9 um across, sets the height. L4 and L6 stand 21.6 um further right, so that L6 keeps its clearance to the larger L3, and everything right of them (the main stage, the bias block and the decoupling) moved 50 um right, so that the column of vdd4 plates still fits between L4 and Lp. L1 and the first stage moved 22 um left, so that Cf, at the right edge of the g1 plate, stays clear of the s2 plate.
 
-The s2 plate, on TopMetal2, runs from the s2 lead of L3 along the spine to the source of M2, and C3 stands under it beside that source. M2 stands upright under L4 with its drain bus under the d2 plate, which spans the spine between the d2 leads of L4 and L6. L4 is mirrored (m90) and L6 is mirrored (m0), so that both d2 leads lie on the side towards M2. Right of the d2 plate the n6 trunk joins the n6 lead of L6 to C6 and to the top plate of Cc3. The g3 trunk runs from the bottom plate of Cc3 along the spine into the channel of the main stage, and Rg3 lies beside it. Cdp stands in the channel above Cp, on a vdd trunk that rises past the d4 plate. Its stub meets that trunk about 50 um above the vdd lead of Lp, because the channel has no room nearer.
+M1 stands upright under the g1 lead of L1, with its upper gate pad stacked straight up into the g1 trunk and its drain bus under the d1 trunk, which runs down beside M1, along the spine under the g1 stack and down to the d1 lead of L3. The g1 trunk is a plate 15.5 um long under the lead, as wide as the devices under it need. Mw1c and Mw1d, the g1 side of the window stack, stand upright right of M1 with their drain buses under the plate, so that each joins g1 through its tab and via stack alone, and Cf stands at the right edge of the plate, joined to it by a stub 0.74 um long. Rg1 lies under the plate. Mw1a, Mw1b and Rm1 stand beside Mw1d under the s2 plate, and nw1 joins the four switches on Metal3. Rf lies under Cf on the fb trunk, and C2 stands under the d1 trunk. C1 stands left of the in1 lead, with its top plate on the rf_in trunk.
+
+The s2 plate, on TopMetal2, runs from the s2 lead of L3 along the spine to the source of M2. C3 stands above the spine between L1 and L4, and its top plate joins the upper edge of the s2 plate through a TopMetal2 stub. C3 no longer fits under the plate, because TopMetal2 may not cover a solid area wider than 30 um (Slt.c) and may not be slit over a MIM (Slt.e1). M2 stands upright under L4 with its drain bus under the d2 plate, which spans the spine between the d2 leads of L4 and L6. L4 is mirrored (m90) and L6 is mirrored (m0), so that both d2 leads lie on the side towards M2. g2 runs from C2 along the spine under the s2 plate to the lower gate pad of M2. Right of the d2 plate the n6 trunk joins the n6 lead of L6 to C6 and to the top plate of Cc3. The g3 trunk runs from the bottom plate of Cc3 along the spine into the channel of the main stage, and Rg3 lies beside it. Mw3c and Mw3d, the g3 side of the window stack, stand upright on the g3 trunk right of Cc3 with their drain buses under it, so that g3 has no branch. Mw3a, Mw3b and Rm3 stand beside them above the trunk, and nw3 joins them on Metal3. Cdp stands in the channel above Cp, on a vdd trunk that rises past the d4 plate. Its stub meets that trunk about 50 um above the vdd lead of Lp, because the channel has no room nearer.
 
 | Net | Trunk | Width (um) | Length (um) | Terminals |
 |---|---|---|---|---|
 | in1 | TopMetal1 | 12 | 22.5 | L1 plus, C1 bottom plate |
-| g1 | TopMetal1 | 12 | 15.3 | L1 minus, M1 gate, Cf bottom plate, Rg1 minus |
-| d1 | TopMetal1 | 5.6 | 89.7 | L3 plus, M1 drain, Rf plus, C2 top plate |
-| s2 | TopMetal2 | 97.5 | 271 | L3 minus, M2 source, C3 top plate |
+| g1 | TopMetal1 | 49.96 | 15.5 | L1 minus, M1 gate, Cf bottom plate, Rg1 minus, Mw1c and Mw1d drains |
+| d1 | TopMetal1 | 5.6 | 123.4 | L3 plus, M1 drain, Rf plus, C2 top plate |
+| s2 | TopMetal2 | 97.5 | 292.6 | L3 minus, M2 source, C3 top plate |
 | d2 | TopMetal1 | 84.4 | 99 | L4 minus, L6 plus, M2 drain |
 | n6 | TopMetal1 | 28 | 72.5 | L6 minus, C6 and Cc3 top plates |
-| rf_in | TopMetal1 | 10 | 95 | port, C1 top plate |
-| g2 | TopMetal1 | 2 | 284.3 | C2 bottom plate, Rg2 minus, M2 gate |
-| g3 | TopMetal1 | 6 | 531.2 | Cc3 bottom plate, Rg3 minus, M3 gate |
+| rf_in | TopMetal1 | 10 | 73 | port, C1 top plate |
+| g2 | TopMetal1 | 2 | 324.8 | C2 bottom plate, Rg2 minus, M2 gate |
+| g3 | TopMetal1 | 6 | 603.2 | Cc3 bottom plate, Rg3 minus, M3 gate, Mw3c and Mw3d drains |
 | rf_out | TopMetal2 | 8 | 523.1 | Cs bottom plate, port |
 
-The d4, ls, d3 and g4 trunks are those of pa_stage. vss enters at x = 1050 um and vdd at x = 1066 um. vdd rises on TopMetal2 to the spine in two paths that lie side by side, 24 um wide together, runs along the spine under Lp and climbs the channel on a single 12 um path to the vdd lead of Lp. That lead joins the trunk through a TopMetal1 stub as wide as the lead, so that the change to TopMetal2 is made in a stack of 12 by 8 um rather than in a narrow tab. A 12 um branch at y = 148 um feeds the bias block. vss runs on Metal2 from its pad to the lower side of the spine, along it under the s2 plate and up the channel as in pa_stage, and the vertical at x = 770 um joins the lanes of the bias block to the spine.
+The d4, ls, d3 and g4 trunks are those of pa_stage. vss enters at x = 1100 um and vdd at x = 1116 um. vdd rises on TopMetal2 to the spine in two paths that lie side by side, 24 um wide together, runs along the spine under Lp and climbs the channel on a single 12 um path to the vdd lead of Lp. That lead joins the trunk through a TopMetal1 stub as wide as the lead, so that the change to TopMetal2 is made in a stack of 12 by 8 um rather than in a narrow tab. A 12 um branch at y = 148 um feeds the bias block, and a second branch rises from it at x = 992 um beside the copy of the window. The well rings of the pmos in the window stacks and the inverters of en_win reach vdd on a Metal3 lane 2 um wide, which leaves the branch at x = 844 um and runs along the spine. vss runs on Metal2 from its pad to the lower side of the spine, along it under the s2 plate and up the channel as in pa_stage, and the vertical at x = 820 um joins the lanes of the bias block to the spine. Two more verticals rise from the spine, at x = 129 um beside M1 and at x = 302 um to C3.
 
 The damped decoupling (XRdamp and the twelve plates of vdamp) stands in the free corner right of the supply pads and below the rf_out trunk, which is the free area nearest to the bond wire. XRdamp lies between the vdd trunk and the plates, turned so that its heads face both. Each head reaches its trunk through a Metal2 stub 30 um wide, because a stack from Metal1 to TopMetal2 inside the 3 um tab of a resistor head holds too few cuts to stand in series with a 1 ohm resistor. The plates stand in four columns 10 um apart and three rows 12 um apart. The vdamp trunk, on TopMetal2 24 um wide, runs from XRdamp over the middle row and up the gaps between the first and second and between the third and fourth columns, and each plate joins it at its side through a row of TopVia2 outside the MIM. vss runs on Metal2 in every gap between the rows and in the gaps between the columns, and each bottom plate joins it at its upper edge.
 
-XRiso stands on the spine beside the vdd trunk, at (1081, 470) um, so that its vdd head is as near the pads as that of XRdamp. The vdd4 lead of L4 faces the interstage (n6, C6 and Cc3), which leaves no room for a 75 um plate beside it, so three of the six vdd4 plates stand in a row on the spine right of Cc3 and three in a column in the channel between L4 and Lp, 11 to 13 um from both markers. vdd4 runs on TopMetal1 10 um wide from the lead of L4 along the upper side of the spine, over the row of plates to XRiso, and up the channel beside the column. The bottom plates of the column and of the first plate in the row join vss through a Metal2 vertical at x = 794 um, and the other two join the vss lane of the spine.
+XRiso stands on the spine beside the vdd trunk, at (1131, 490) um, so that its vdd head is as near the pads as that of XRdamp. The vdd4 lead of L4 faces the interstage (n6, C6 and Cc3), which leaves no room for a 75 um plate beside it, so three of the six vdd4 plates stand in a row on the spine right of the g3 stack and three in a column in the channel between L4 and Lp, 11 to 13 um from both markers. vdd4 runs on TopMetal1 10 um wide from the lead of L4 along the upper side of the spine, over the row of plates to XRiso, and up the channel beside the column. The bottom plates of the column and of the first plate in the row join vss through a Metal2 vertical at x = 844 um, and the other two join the vss lane of the spine.
 
-The trunk check fails on vdd4, which is a spiral net and not one of its grounds. The routing holds 829.9 pH against a bound of 141.8 pH (2 % of L4), and the 170 um run from the lead of L4 to the first plate alone holds 131.4 pH, so no placement of the six plates in the present spine meets the bound.
+The trunk check fails on vdd4, which is a spiral net and not one of its grounds. The routing holds 864.4 pH against a bound of 184.8 pH (2 % of L4), and the 199 um run from the lead of L4 to the first plate alone holds 160.4 pH, so no placement of the six plates in the present spine meets the bound.
 
-The extraction gives vdd, vss, vdamp and vdd4 no series resistance, because `pex/extract.py` adds it only to d3, d4, ls, rf_out and g3 by default. With `--trunks vdamp` it puts 121.4 mohm between the vdamp head of XRdamp and the TopMetal2 trunk and from 1.2 to 56.2 mohm between the trunk and each plate, and a nodal solution of those resistors gives 0.151 ohm from the head to the twelve plates when each plate takes an equal share of the current. With `--trunks vdd4` it puts 141.2 mohm between the lead of L4 and the trunk, and the nodal solution gives 1.27 ohm from the lead of L4 to the vdd4 head of XRiso and 0.49 ohm from the lead to the six plates in equal shares. The option cannot be run on vdd or vss, because their routing reaches the ntap1 and ptap1 rings of the bias block, which have no terminal in the extraction. These figures come from `pex/extract.py --trunks vdamp` and `--trunks vdd4` on the layout that `layout/generate.py` draws from the present floorplan and schematic, before the trunk check.
+The extraction gives vdd, vss, vdamp and vdd4 no series resistance, because `pex/extract.py` adds it only to d3, d4, ls, rf_out and g3 by default. With `--trunks vdamp` it puts 121.4 mohm between the vdamp head of XRdamp and the TopMetal2 trunk and from 1.2 to 56.2 mohm between the trunk and each plate, and a nodal solution of those resistors gives 0.151 ohm from the head to the twelve plates when each plate takes an equal share of the current. With `--trunks vdd4` it puts 166.8 mohm between the lead of L4 and the trunk, and the nodal solution gives 1.32 ohm from the lead of L4 to the vdd4 head of XRiso and 0.54 ohm from the lead to the six plates in equal shares. The option cannot be run on vdd or vss, because their routing reaches the ntap1 and ptap1 rings of the bias block, which have no terminal in the extraction. These figures come from `pex/extract.py --trunks vdamp,vdd4` on the present layout.
 
-The bias, keep-alive and enable devices stand in a block below the main stage, 98 um from L6 and under none of the spirals. The pmos (Mbp, Mcp and Msw, turned m0 so that their sources face the vdd lane above them) stand over a row of nmos, and Mcl and Mr2 stand under Mcu and Mr1, the devices they are stacked with. The bias lanes are Metal3 and their stubs Metal4, so that a stub can cross the other lanes, and the enables rise from the lower edge on Metal4. vcasc and vbrf leave the block on Metal3 and run along the spine to Rg2, Rg4, Rg1 and Rg3.
+The bias, keep-alive and enable devices stand in a block below the main stage, under none of the spirals. The pmos (Mbp, Mcp, Msw, Mrp and Mr2, turned m0 so that the sources on vdd face the vdd branch above them) stand over a row of nmos, and Mcl stands under Mcu, the device it is stacked with. Mk2 lies on its side (r90), because its source, on vbrf, would face up in the row. Mr1 and Mr2, the transmission gate of en_rf, stand one above the other. Mr1 is turned m0, so that its source faces the vref lane and its drain the lower vbrf lane, and the source of Mr2, which faces up, reaches vref through a short vertical beside it. Mk1 and Mka stand at the right end of the nmos row, and Rka lies along the upper side of the vdd branch with its vka head at that end. The bias lanes are Metal3 and their stubs Metal4, so that a stub can cross the other lanes, and the enables rise from the lower edge on Metal4. en_rf also has a Metal3 lane among the bias lanes. vcasc and vbrf leave the block on Metal3 and run along the spine to Rg2, Rg4, Rg1, Rg3, Rm1 and Rm3.
 
-Spirals keep at least 40 um between their markers and 98 um between their metal, except Lp and Ls, which keep the 42.7 um channel of pa_stage. The inductor2 PCell draws its marker 30 um outside the metal on the three sides away from the leads, so spirals that stand side by side have 60 um more clearance of metal than of marker.
+The window block stands above the bias block. The copy (Mwb, Mww, Rwin and Mw) stands at its right, with Mwb and Mww beside the vdd branch at x = 992 um. The inverters of en_win (Mwp, Mwn, Myp and Myn) stand at its top under the spine, where the nmos sources reach the vss lane of the spine and the pmos sources reach the vdd lane. en_win enters at the lower edge on Metal4 at x = 831 um, like the other enables, and rises beside the bias block to the inverters, where its Metal3 lane begins.
+
+vbrf, the vdd lane, vwin, enw_b and the lane of en_win run along the lower side of the spine on Metal3, in that order from the bottom. Each leaves the spine downward further right than the lane below it (at x = 840, 844, 848, 851.5 and 854.5 um), so that no vertical crosses a lane, and the stacks reach all of them through Metal4 stubs. vwin and its stubs are 2 um wide, because vwin carries the window's settling current.
+
+| Net | Trunk | Width (um) | Length (um) | Terminals |
+|---|---|---|---|---|
+| vwin | Metal3 | 2 | 1017 | Rwin minus, Mw drain and gate, sources of Mw1a, Mw1b, Mw3a and Mw3b |
+| en_win | Metal4, lane Metal3 | 1 | 455, 730 | port, gates of Mwp, Mwn, Myp, Myn, Mw1a, Mw1c, Mw3a and Mw3c |
+| enw_b | Metal3 | 1 | 736 | Mwp and Mwn drains, gates of Mw1b, Mw1d, Mw3b and Mw3d |
+| vdd | lane Metal3 | 2 | 927 | well rings of Mw1b, Mw1d, Mw3b and Mw3d, sources and rings of Mwp and Myp |
+| nw1 | Metal3 | 2 | 213.7 | Mw1c and Mw1d sources, Mw1a and Mw1b drains, Rm1 minus |
+| nw3 | Metal3 | 2 | 182 | Mw3c and Mw3d sources, Mw3a and Mw3b drains, Rm3 minus |
+| copy_b | Metal3 | 1 | 375.5 | Myp and Myn drains, Mww gate |
+| nwb | Metal2 | 1 | 20 | Mwb drain, Mww source |
+| vwsw | Metal2 | 1 | 18 | Mww drain, Rwin plus |
+| enr_b | Metal3 | 1 | 105 | Mrp and Mrn drains, Mr2 and Mk1 gates |
+| vka | Metal3 | 1 | 111 | Rka minus, Mka drain and gate, Mk1 and Mk2 drains |
+| en_rf | Metal4, lane Metal3 | 1 | 98, 60.1 | port, gates of Mrp, Mrn, Mr1 and Mk2 |
+
+Spirals keep at least 39.5 um between their markers and 98 um between their metal, except Lp and Ls, which keep the 42.7 um channel of pa_stage. The inductor2 PCell draws its marker 30 um outside the metal on the three sides away from the leads, so spirals that stand side by side have 60 um more clearance of metal than of marker.
 
 | Spirals | Arrangement | Clearance of markers (um) | Clearance of metal (um) |
 |---|---|---|---|
-| L3, L6 | side by side | 40 | 100 |
-| L1, L3 | leads facing | 100 | 98 |
+| L3, L6 | side by side | 39.5 | 99.5 |
+| L1, L3 | leads facing | 100 | 103.2 |
 | L4, L6 | leads facing | 100 | 98 |
-| L3, L4 | corner to corner | 100.2 | 118 |
-| L1, L4 | side by side | 116.3 | 176 |
-| L4, Lp | side by side | 100.1 | 160 |
+| L3, L4 | corner to corner | 100 | 284.4 |
+| L1, L4 | side by side | 113.9 | 173.9 |
+| L4, Lp | side by side | 100.3 | 160.3 |
 | Lp, Ls | leads facing | 44.7 | 42.7 |
 
-Every other pair stands more than 180 um apart. A clearance of a whole spiral width (233 to 363 um) does not fit the trunk bounds. The s2 lead of L3 and the d2 leads of L4 and L6 lie at the middles of their spirals, so the s2 plate grows with every micrometre between L3 and L6. With one width of L6 (283 um) between their markers, the plate alone would hold 297 pH against the bound of 150.8 pH, and with L4 and L6 one width of L6 apart, the d2 plate alone would hold 140 pH against 62.1 pH (`trunk_check.inductance` of a single bar of the plate's width and length).
+Every other pair stands more than 180 um apart. A clearance of a whole spiral width (258 to 408 um) does not fit the trunk bounds. The s2 lead of L3 and the d2 leads of L4 and L6 lie at the middles of their spirals, so the s2 plate grows with every micrometre between L3 and L6. With one width of L6 (289 um) between their markers, the plate alone would hold 319 pH against the bound of 180.0 pH, and with L4 and L6 one width of L6 apart, the d2 plate alone would hold 144 pH against 64.7 pH (`trunk_check.inductance` of a single bar of the plate's width and length).
 
 ## Devices
 
@@ -92,6 +113,8 @@ An inductor2 is connected at the part of each lead that lies outside its IND mar
 Each net with two or more connections, a port counting as one, is routed from its trunk. A net with one connection is left unrouted and is labelled on its terminal. A terminal gets a stub only when the netlist puts it on that net, and the stub leaves the terminal by the side that gives the shortest run: straight into a trunk segment that crosses its way out, or with one bend onto a segment that runs beside it. A straight stub on the trunk's metal stops at the near side of the trunk. Where the stub's metal differs from the terminal's, a tab of the terminal's metal carries a full via stack. Where it differs from the trunk's, a second stack is placed at the junction.
 
 A terminal that its trunk already reaches gets no stub. On the terminal's own metal the trunk must touch the side the stub would leave by, and on another metal the trunk must cover the whole tab, which then carries its via stack straight up or down into the trunk. Two stubs that meet their trunk at one place from either side share one via stack.
+
+A net may also have lanes, runs on other metals than its trunk, so that it can enter the die on one metal and run on another, or reach devices far from its trunk on a lower metal. The first point of a lane's first path must lie on the trunk, and a via stack as wide as the lane joins the two there. A terminal gets its stub to the trunk or to whichever lane gives the shorter stub, the trunk when both are equal.
 
 A trunk wider than 30 um gets slits (Slt.c), drawn with the slit datatype 24 of its metal. They stand in rows along the current, spread evenly across the width at most 24 um apart, and each row holds slits 3 um wide and up to 20 um long, 5 um apart and 5 um from the ends of the trunk. Slits keep 1 um clear of every via stack (Slt.h3, Slt.h4), of every capacitor (Slt.e1 allows no slit over a MIM) and of the metal that the generator draws with a device, and 2 um clear of the net's label. A row stops at each of these and goes on beyond it, so no solid square of 30 um remains. The routing file lists the trunk without its slits, and the trunk check counts it whole.
 
@@ -113,6 +136,7 @@ The build fails, and leaves no layout or routing file behind, when two nets touc
 | net.NAME.width | the trunk's width in um, at least the metal's minimum width |
 | net.NAME.path or paths | one run or a list of runs of horizontal and vertical segments |
 | net.NAME.stub_layer, stub_width | metal and width of the stubs, by default those of the trunk |
+| net.NAME.lanes | runs of the net on other metals, each a table with layer, width and path or paths |
 | net.NAME.stub.DEVICE | the width or layer of one device's stub |
 
 Every device of the netlist must be placed, every routed net must have a trunk, and a trunk for a net that the netlist does not hold is refused. Coordinates are on the 5 nm grid and widths on 10 nm.
@@ -125,7 +149,7 @@ Each trunk, stub and tab is a straight bar along the axis it was drawn along, it
 
 The check reads the net of each shape from the routing file and holds that file to the GDS. Every metal rectangle of the top cell must be listed and every listed one drawn, every via stack must hold a cut of each of its via layers, and every label must lie on metal of its own net. A spiral is found in the GDS by its IND marker and its LA and LB texts. The routing that touches the pin under each text names the net of that lead, and the spirals' nets, plus and minus, must be those of the schematic. A missing or unreadable GDS, routing file or schematic, a routing file of another cell, a cell that the GDS does not hold, a lead without routing or with two nets on it, and a checked net without its label all fail the check.
 
-The check does not cover the metal of the devices (the PCells and the drain buses, gate straps and plate copies that the generator adds), the leads inside the spirals' markers, which the Wheeler value includes, or the supply feeds vdd, vdd4 and vss, which stand on their own decoupling. vdd4, the isolated feed of L4, runs about 830 pH from L4's lead to its six plates (131 pH to the nearest), about 1.8 % of L4 before the first plate, and is listed as `miss:layout:vdd4_feed_inductance`. Nets without a spiral (rf_in, rf_out, fb, g2, g3, d3, g4 and the bias nets) and the resistance of any trunk, which the extraction reports, are not checked either.
+The check does not cover the metal of the devices (the PCells and the drain buses, gate straps and plate copies that the generator adds), the leads inside the spirals' markers, which the Wheeler value includes, or the supply feeds vdd, vdd4 and vss, which stand on their own decoupling. vdd4, the isolated feed of L4, runs about 864 pH from L4's lead to its six plates (160 pH to the nearest), about 1.7 % of L4 before the first plate, and is listed as `miss:layout:vdd4_feed_inductance`. Nets without a spiral (rf_in, rf_out, fb, g2, g3, d3, g4 and the bias nets) and the resistance of any trunk, which the extraction reports, are not checked either.
 
 | Net | Routing (pH) | Bound (pH) | Smallest spiral |
 |---|---|---|---|
@@ -134,18 +158,18 @@ The check does not cover the metal of the devices (the PCells and the drain buse
 
 Of the 20.20 pH on d4, the trunk is 15.21 pH, the tab and via stack of M4's drain are 2.16 pH, the stub of Cp is 0.63 pH and the mutual term between the tab and the trunk is 2.20 pH.
 
-On uwb_driver the check prints the lines below, and s2 comes nearest to its bound, at 90 %. Its plate alone is 125.2 pH.
+On uwb_driver the check prints the lines below, and s2 comes nearest to its bound, at 83 %. Its plate alone is 139.1 pH. Of the 18.73 pH on g1, the plate with its share of the mutual terms is 3.64 pH, and the connections of M1, Rg1, Cf, Mw1c and Mw1d (each a tab and a via stack, and Cf's a stub of 0.74 um) hold from 2.4 to 3.9 pH each.
 
 | Net | Routing (pH) | Bound (pH) | Smallest spiral |
 |---|---|---|---|
-| d1 | 98.41 | 150.82 | L3, 7.541 nH |
-| d2 | 34.97 | 62.06 | L6, 3.103 nH |
+| d1 | 96.91 | 179.98 | L3, 8.999 nH |
+| d2 | 34.97 | 64.66 | L6, 3.233 nH |
 | d4 | 20.19 | 29.05 | Lp, 1.452 nH |
-| g1 | 15.81 | 23.82 | L1, 1.191 nH |
-| in1 | 12.15 | 23.82 | L1, 1.191 nH |
+| g1 | 18.73 | 31.20 | L1, 1.560 nH |
+| in1 | 12.15 | 31.20 | L1, 1.560 nH |
 | ls | 3.30 | 40.98 | Ls, 2.049 nH |
-| n6 | 40.45 | 62.06 | L6, 3.103 nH |
-| s2 | 135.18 | 150.82 | L3, 7.541 nH |
+| n6 | 40.58 | 64.66 | L6, 3.233 nH |
+| s2 | 149.98 | 179.98 | L3, 8.999 nH |
 
 ## Spiral check
 
@@ -161,10 +185,10 @@ With `python3 layout/spiral_check.py --gds build/gds/CELL.gds --cell CELL --netl
 |---|---|---|---|
 | pa_stage | Lp | 2 | 161.79 |
 | pa_stage | Ls | 2 | 218.3 |
-| uwb_driver | L1 | 2 | 136.39 |
-| uwb_driver | L3 | 4 | 226.75 |
-| uwb_driver | L4 | 4 | 214.79 |
-| uwb_driver | L6 | 3 | 166.86 |
+| uwb_driver | L1 | 2 | 172.12 |
+| uwb_driver | L3 | 4 | 264.96 |
+| uwb_driver | L4 | 4 | 271.18 |
+| uwb_driver | L6 | 3 | 172.87 |
 | uwb_driver | Lp | 2 | 161.79 |
 | uwb_driver | Ls | 2 | 218.3 |
 
@@ -172,7 +196,7 @@ With `python3 layout/spiral_check.py --gds build/gds/CELL.gds --cell CELL --netl
 
 The figures above come from `make gds pex` against the schematic with Cp 14.54 um, Cg4 11.49 um and Rg4 7.47 um long. `signoff run signoff/uwb_driver.toml --only drc,lvs,pex` then passes the drc item of pa_stage, which runs the kit's KLayout deck without the density and antenna rules, its lvs item, for which the kit's KLayout deck extracts the cell because of its spirals, and its pex item. The kit's `run_drc.py` with its main and extra rule sets and `--no_density` also finds no violation. Run with density alone it fails on every metal, Activ and GatPoly, because the cell has no fill yet.
 
-The uwb_driver figures come from `make gds pex` against the schematic of commit de232ed, with Cc3 80.2 um square. Because the committed configuration leaves uwb_driver without a layout until the layout is clean, uwb_driver is checked in a copy of `signoff/uwb_driver.toml` whose uwb_driver [[cell]] adds `layout = "build/gds/uwb_driver.gds"` and `extracted = "build/pex/uwb_driver.spice"`, with `signoff run /tmp/uwb_layout.toml --only drc,lvs,pex` from the project's root. Both cells pass the lvs and pex items, the kit's KLayout deck extracting both for their spirals, with pa_stage.wiring_fF = 395.57 fF and uwb_driver.wiring_fF = 2224.5 fF, of which 687 fF is the spirals' oxide. The drc item passes pa_stage and fails uwb_driver on MIM.g alone, once, at Cc3: one MIM may cover at most 5625 um2, and Cc3 covers 6432 um2. The same floorplan passes the drc item with Cc3 75 um square in a copy of the schematic, and on the committed schematic the kit's `run_drc.py` with its main and extra rule sets and `--no_density` reports MIM.g alone. `make gds pex` builds, checks and extracts both cells in about 40 s on one core, of which kpex takes 22 s on uwb_driver.
+The uwb_driver figures come from `make gds pex` against the schematic of commit 62e6f38, and `signoff run signoff/uwb_driver.toml --only drc,lvs,pex` then checks the layout that the configuration names. Both cells pass the lvs and pex items, the kit's KLayout deck extracting both for their spirals, with pa_stage.wiring_fF = 395.56 fF and uwb_driver.wiring_fF = 4153.3 fF, of which 755.3 fF is the spirals' oxide. The drc item passes pa_stage and fails uwb_driver on GFil.i alone, at L3 and L4. The rule allows no GatPoly:nofill shape larger than 400 um across, and the inductor2 PCell draws its nofill over the whole spiral, which is 401.6 um across for L3 (d = 264.96 um) and 407.9 um for L4 (d = 271.18 um). Four turns of w = 8 um and s = 2.1 um stay within the rule up to d = 263.3 um, so the item cannot pass until the schematic's L3 and L4 are that small. `make gds pex` builds and checks uwb_driver in about 30 s and extracts it in about 65 s on one core.
 
 The extraction cannot tell Cd4 from Cdp, which have the same size and nets, so it writes them as Xlayout1 and Xlayout2.
 
@@ -194,17 +218,19 @@ For each spiral the check takes the TopMetal2 winding and the TopMetal1 leads an
 
 Spirals are named by placement, as in the spiral check. A spiral belongs to the device whose generator metal, as the routing file lists it, touches the spiral's pins, and that metal must be drawn in the top cell. A missing or unreadable GDS, routing file or schematic, a schematic without spirals, a spiral that no device or two devices claim, a device placed twice or not at all, drawn metal that does not run as one strip of the schematic's width from LB to LA, and a sum whose integrals do not converge all fail the check. It does not cover the coupling of a spiral to routing or to other devices, or the capacitance between spirals.
 
-The check prints one line for each pair, with k, M, the two Greenhouse sums and the verdict. `python3 layout/coupling_check.py --gds build/gds/uwb_driver.gds --cell uwb_driver --netlist cells/uwb_driver.spice` on the layout built from commit 612b995 passes and gives the figures below, the same as on the layout of commit 3dfac0f. The other eight pairs lie under 0.0015 in magnitude. pa_stage gives the same figure for Lp and Ls, since the main stage keeps its floorplan. The check takes about 7 s on uwb_driver and 1.2 s on pa_stage on one core.
+The check prints one line for each pair, with k, M, the two Greenhouse sums and the verdict. `python3 layout/coupling_check.py --gds build/gds/uwb_driver.gds --cell uwb_driver --netlist cells/uwb_driver.spice` on the present layout passes and gives the figures below. The other eight pairs lie at 0.0015 or under in magnitude. pa_stage gives the same figure for Lp and Ls, since the main stage keeps its floorplan. The check takes about 7 s on uwb_driver and 1.2 s on pa_stage on one core.
 
 | Spirals | k | M (pH) |
 |---|---|---|
-| L3, L6 | -0.0140 | -67.10 |
+| L3, L6 | -0.0147 | -78.92 |
 | Lp, Ls | -0.0086 | -14.74 |
-| L4, Lp | +0.0072 | +22.78 |
-| L1, L4 | +0.0053 | +15.35 |
-| L1, L3 | +0.0042 | +12.42 |
-| L4, L6 | -0.0039 | -18.04 |
-| L3, L4 | -0.0034 | -24.64 |
+| L4, Lp | +0.0077 | +28.03 |
+| L1, L4 | +0.0069 | +26.14 |
+| L1, L3 | +0.0056 | +20.89 |
+| L4, L6 | -0.0047 | -25.87 |
+| L3, L4 | -0.0043 | -39.43 |
+
+The sensitivity run below was made on the layout of commit 612b995, before the wake window, and has not been repeated with these figures.
 
 ### Sensitivity run
 
