@@ -4,7 +4,7 @@ from pathlib import Path
 
 from concurrent.futures import ThreadPoolExecutor
 
-from . import classe, driver, ngspice, probes, stress
+from . import classe, driver, ngspice, probes, stagger, stress
 
 
 # the stress table runs at the band edges and the carrier
@@ -41,8 +41,9 @@ def main(argv=None):
         try:
             sized = driver.size_driver(arguments.target)
             netlist = sized.netlist()
+            wiring = stagger.wiring(driver.read_target(arguments.target))
             with ThreadPoolExecutor(len(STRESS_FREQUENCIES)) as pool:
-                tables = list(pool.map(lambda frequency: stress.stress_table(netlist, "ff", frequency),
+                tables = list(pool.map(lambda frequency: stress.stress_table(netlist, "ff", frequency, wiring=wiring),
                                        STRESS_FREQUENCIES))
             texts = [stress.table_text(table) for table in tables]
             files = {"uwb_driver.spice": netlist,

@@ -1,7 +1,6 @@
 """The wake bench at the two corner crossings, as sign-off runs it at a corner, for doc/wake.md."""
 import argparse
-import contextlib
-import io
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -18,12 +17,11 @@ def one(work, netlist, name):
     folder = work / name.replace(" ", "_")
     folder.mkdir(parents=True)
     header = wake.header_file(folder / "header.spice", bias.case(name))
-    printed = io.StringIO()
-    with contextlib.redirect_stdout(printed):
-        status = wake.main([str(ROOT / "benches/wake.sp"), "--header", str(header), "--netlist", str(netlist),
-                            "--work", str(folder / "runs")])
-    (folder / "wake.txt").write_text(printed.getvalue())
-    return name, status, printed.getvalue()
+    done = subprocess.run([sys.executable, "-m", "bucsize.wake", str(ROOT / "benches/wake.sp"), "--header", str(header),
+                           "--netlist", str(netlist), "--work", str(folder / "runs")], cwd=ROOT, capture_output=True,
+                          text=True)
+    (folder / "wake.txt").write_text(done.stdout + done.stderr)
+    return name, done.returncode, done.stdout + done.stderr
 
 
 def main(argv=None):

@@ -44,7 +44,7 @@ def test_missing_and_garbled_targets_fail_and_write_nothing(tmp_path):
     ("m2_gm_over_id = 9.0", 'm2_gm_over_id = "nine"', "devices.m2_gm_over_id"),
     ("m2_gm_over_id = 9.0", "m2_gm_over_id = 40.0", "devices.m2_gm_over_id"),
     ("vcasc = 1.10", "vcasc = 1.2", "bias.vcasc"),
-    ("l3 = 8.999e-09", "l3 = nan", "tuning.l3"),
+    ("l3 = 8.93e-09", "l3 = nan", "tuning.l3"),
     ("copy_ratio = 3", "copy_ratio = 2.5", "window.copy_ratio"),
     ("periods = 3", "periods = 0", "window.periods"),
     ("source_resistance = 140.0", "source_resistance = 80.0", "window.source_resistance"),

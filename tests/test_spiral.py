@@ -418,3 +418,19 @@ def test_wiring_capacitance_on_substrate_nodes_equals_oxide_capacitors():
 def test_pi_model_refuses_garbled_corner(arguments):
     with pytest.raises(spiral.SpiralError):
         spiral.pi_model(REFERENCE, *arguments)
+
+
+# fill blocker of the drawn spiral (GFil.i)
+
+def test_fill_blocker_by_hand():
+    # four turns of 8 um with 2.1 um spaces on either side of a 263.17 um opening, and 30 um of blocker beyond
+    assert spiral.nofill_extent(spiral.Geometry(8, 2.1, 263.17, 4)) == pytest.approx(263.17 + 2 * (32 + 6.3) + 60)
+
+
+@pytest.mark.parametrize("target, fits", [(8.93e-9, True), (8.94e-9, False)])
+def test_synthesis_keeps_the_fill_blocker_within_400_um(target, fits):
+    if fits:
+        assert spiral.nofill_extent(spiral.synthesize(target, 8, 2.1).geometry) <= spiral.NOFILL_LARGEST
+    else:
+        with pytest.raises(spiral.SpiralError, match="GFil.i"):
+            spiral.synthesize(target, 8, 2.1)

@@ -81,7 +81,11 @@ def test_just_outside_the_fit_range_fails(w, s, d, turns):
 
 def test_synthesis_stays_in_the_fit_range():
     largest = spiral.wheeler_inductance(spiral.Geometry(8, 2.1, 300, 4))
-    spiral.synthesize(largest * 0.999, 8, 2.1)
+    # four turns at the fit's largest opening are wider than GFil.i allows, so the drawable limit is lower
+    drawable = spiral.wheeler_inductance(spiral.Geometry(8, 2.1, 263.3, 4))
+    spiral.synthesize(drawable * 0.999, 8, 2.1)
+    with pytest.raises(spiral.SpiralError, match="GFil.i"):
+        spiral.synthesize(largest * 0.999, 8, 2.1)
     with pytest.raises(spiral.SpiralError, match="fitted range"):
         spiral.synthesize(largest * 1.01, 8, 2.1)
     with pytest.raises(spiral.SpiralError, match="fitted range"):

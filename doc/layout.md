@@ -32,7 +32,7 @@ The substrate terminals of M3, M4, Rg4, Lp and Ls reach vss through the substrat
 
 The cell is 1535 um by 916 um (1.41 mm2). A spine 100 um high runs along the die between two rows of spirals. L3 and L6 stand below it with their leads up at y = 405 um, and L1 and L4 above it with their leads down at y = 505 um, so that L1 faces L3 and L4 faces L6 across the spine. The RF devices stand in the spine between the leads they join. The main stage is pa_stage's floorplan moved by (891.25, 501.77) um, so Lp and Ls keep their arrangement with the d4 plate between their leads, and the channel that led to the lower edge of pa_stage opens onto the spine. rf_in enters at the left edge and rf_out leaves at the right edge under Ls, both on the spine. The enables enter at the lower edge under the bias block, and both supplies enter at the lower edge right of it, beside the damped decoupling.
 
-The die is 50 um wider and 56 um taller than the 1485 um by 860 um it had before the wake window. L3 is now 401.6 um across, so the spine and everything above it stand 20 um higher, which leaves 3.4 um between L3 and the lower edge, and L4, now 407.9 um across, sets the height. L4 and L6 stand 21.6 um further right, so that L6 keeps its clearance to the larger L3, and everything right of them (the main stage, the bias block and the decoupling) moved 50 um right, so that the column of vdd4 plates still fits between L4 and Lp. L1 and the first stage moved 22 um left, so that Cf, at the right edge of the g1 plate, stays clear of the s2 plate.
+The die is 50 um wider and 56 um taller than the 1485 um by 860 um it had before the wake window. The die was set while L3 was 401.6 um and L4 407.9 um across, so the spine and everything above it stand 20 um higher, which left 3.4 um between L3 and the lower edge, and L4 set the height. Both are now 399.8 um across (GFil.i, below), which leaves about 5 um under L3 and about 8 um over L4 spare. L4 and L6 stand 21.6 um further right, so that L6 keeps its clearance to the larger L3, and everything right of them (the main stage, the bias block and the decoupling) moved 50 um right, so that the column of vdd4 plates still fits between L4 and Lp. L1 and the first stage moved 22 um left, so that Cf, at the right edge of the g1 plate, stays clear of the s2 plate.
 
 M1 stands upright under the g1 lead of L1, with its upper gate pad stacked straight up into the g1 trunk and its drain bus under the d1 trunk, which runs down beside M1, along the spine under the g1 stack and down to the d1 lead of L3. The g1 trunk is a plate 15.5 um long under the lead, as wide as the devices under it need. Mw1c and Mw1d, the g1 side of the window stack, stand upright right of M1 with their drain buses under the plate, so that each joins g1 through its tab and via stack alone, and Cf stands at the right edge of the plate, joined to it by a stub 0.74 um long. Rg1 lies under the plate. Mw1a, Mw1b and Rm1 stand beside Mw1d under the s2 plate, and nw1 joins the four switches on Metal3. Rf lies under Cf on the fb trunk, and C2 stands under the d1 trunk. C1 stands left of the in1 lead, with its top plate on the rf_in trunk.
 
@@ -162,14 +162,14 @@ On uwb_driver the check prints the lines below, and s2 comes nearest to its boun
 
 | Net | Routing (pH) | Bound (pH) | Smallest spiral |
 |---|---|---|---|
-| d1 | 96.91 | 179.98 | L3, 8.999 nH |
+| d1 | 96.91 | 178.60 | L3, 8.930 nH |
 | d2 | 34.97 | 64.66 | L6, 3.233 nH |
 | d4 | 20.19 | 29.05 | Lp, 1.452 nH |
 | g1 | 18.73 | 31.20 | L1, 1.560 nH |
 | in1 | 12.15 | 31.20 | L1, 1.560 nH |
 | ls | 3.30 | 40.98 | Ls, 2.049 nH |
 | n6 | 40.58 | 64.66 | L6, 3.233 nH |
-| s2 | 149.98 | 179.98 | L3, 8.999 nH |
+| s2 | 149.98 | 178.60 | L3, 8.930 nH |
 
 ## Spiral check
 
@@ -186,8 +186,8 @@ With `python3 layout/spiral_check.py --gds build/gds/CELL.gds --cell CELL --netl
 | pa_stage | Lp | 2 | 161.79 |
 | pa_stage | Ls | 2 | 218.3 |
 | uwb_driver | L1 | 2 | 172.12 |
-| uwb_driver | L3 | 4 | 264.96 |
-| uwb_driver | L4 | 4 | 271.18 |
+| uwb_driver | L3 | 4 | 263.17 |
+| uwb_driver | L4 | 4 | 263.17 |
 | uwb_driver | L6 | 3 | 172.87 |
 | uwb_driver | Lp | 2 | 161.79 |
 | uwb_driver | Ls | 2 | 218.3 |
@@ -196,7 +196,7 @@ With `python3 layout/spiral_check.py --gds build/gds/CELL.gds --cell CELL --netl
 
 The figures above come from `make gds pex` against the schematic with Cp 14.54 um, Cg4 11.49 um and Rg4 7.47 um long. `signoff run signoff/uwb_driver.toml --only drc,lvs,pex` then passes the drc item of pa_stage, which runs the kit's KLayout deck without the density and antenna rules, its lvs item, for which the kit's KLayout deck extracts the cell because of its spirals, and its pex item. The kit's `run_drc.py` with its main and extra rule sets and `--no_density` also finds no violation. Run with density alone it fails on every metal, Activ and GatPoly, because the cell has no fill yet.
 
-The uwb_driver figures come from `make gds pex` against the schematic of commit 62e6f38, and `signoff run signoff/uwb_driver.toml --only drc,lvs,pex` then checks the layout that the configuration names. Both cells pass the lvs and pex items, the kit's KLayout deck extracting both for their spirals, with pa_stage.wiring_fF = 395.56 fF and uwb_driver.wiring_fF = 4153.3 fF, of which 755.3 fF is the spirals' oxide. The drc item passes pa_stage and fails uwb_driver on GFil.i alone, at L3 and L4. The rule allows no GatPoly:nofill shape larger than 400 um across, and the inductor2 PCell draws its nofill over the whole spiral, which is 401.6 um across for L3 (d = 264.96 um) and 407.9 um for L4 (d = 271.18 um). Four turns of w = 8 um and s = 2.1 um stay within the rule up to d = 263.3 um, so the item cannot pass until the schematic's L3 and L4 are that small. `make gds pex` builds and checks uwb_driver in about 30 s and extracts it in about 65 s on one core.
+The uwb_driver figures come from `make gds pex` against the committed schematic, which cuts L3 and L4 to 263.17 um, and `signoff run signoff/uwb_driver.toml` then checks the layout that the configuration names. Both cells pass the drc, lvs and pex items, the kit's KLayout deck extracting both for their spirals. The drc item first failed uwb_driver on GFil.i alone, at L3 and L4: the rule allows no GatPoly:nofill shape larger than 400 um across, the inductor2 PCell draws its nofill 30 um beyond the whole spiral, and L3 (d = 264.96 um) and L4 (d = 271.18 um) measured 401.6 and 407.9 um. `bucsize.spiral.synthesize` now refuses a spiral whose blocker exceeds 400 um, which holds four turns of w = 8 um and s = 2.1 um to d = 263.3 um (8.935 nH), and L3 and L4 are drawn at 263.17 um (399.8 um across). `make gds pex` builds and checks uwb_driver in about 30 s and extracts it in about 55 s on one core.
 
 The extraction cannot tell Cd4 from Cdp, which have the same size and nets, so it writes them as Xlayout1 and Xlayout2.
 
@@ -222,13 +222,13 @@ The check prints one line for each pair, with k, M, the two Greenhouse sums and 
 
 | Spirals | k | M (pH) |
 |---|---|---|
-| L3, L6 | -0.0147 | -78.92 |
+| L3, L6 | -0.0145 | -77.86 |
 | Lp, Ls | -0.0086 | -14.74 |
-| L4, Lp | +0.0077 | +28.03 |
-| L1, L4 | +0.0069 | +26.14 |
-| L1, L3 | +0.0056 | +20.89 |
-| L4, L6 | -0.0047 | -25.87 |
-| L3, L4 | -0.0043 | -39.43 |
+| L4, Lp | +0.0074 | +26.46 |
+| L1, L4 | +0.0067 | +24.72 |
+| L1, L3 | +0.0056 | +20.72 |
+| L4, L6 | -0.0047 | -24.94 |
+| L3, L4 | -0.0042 | -37.49 |
 
 The sensitivity run below was made on the layout of commit 612b995, before the wake window, and has not been repeated with these figures.
 

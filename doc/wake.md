@@ -82,9 +82,9 @@ The wake bench (`benches/wake.sp`, bench `wake` of `signoff/uwb_driver.toml`) pl
 | cold ramp | vdd from 0 V, every enable low, clock stopped, rst_n low | none | to 3.02 ns before EN | 10 ns |
 | wake from cold, -20 dBm | the node voltages at the end of the cold ramp | from 0 s | 43.02 ns | 2.5 ps |
 
-The clock rises at 1, 3, 5 ns and on. EN rises 20 ps after the edge at 3 ns (t = 3.02 ns), so the sequencer asserts en_bias at 5 ns, en_casc at 7 ns and en_rf at 9 ns, and the carrier is present for about 12 periods before EN. In the -5 dBm run EN falls at 45.02 ns, and en_rf, en_casc and en_bias fall at 47, 49 and 51 ns.
+The clock rises at 1, 3, 5 ns and on. EN rises 20 ps after the edge at 3 ns (t = 3.02 ns), so the sequencer asserts en_bias at 5 ns, en_casc at 7 ns and en_rf at 9 ns, the window is open from 9 to 15 ns, and the carrier is present for about 12 periods before EN. In the -5 dBm run EN falls at 45.02 ns, and en_rf, en_casc and en_bias fall at 47, 49 and 51 ns.
 
-The envelope of rf_out is the amplitude of the carrier over each whole period from t = 0, taken by a one-period DFT on 100 points a period. The final value is the mean envelope over the last 40 periods of the final-value run. That run must itself have settled: its last 40 periods may differ from the 40 before them by at most 0.05 dB, or the wake against it prints no t_wake either, and the drift is printed as final_drift_db. In a schematic probe of a driver with a wake window (the design kept on the branch wake-window, not on main), a 20 ns final-value run read 0.08 dB above a 40 ns one at ss, -40 C and 1.26 V with -5 dBm, which is why the run lasts 40 ns. t_wake is the time from EN to the end of the last period whose envelope lies more than 1 dB from the final value, within the 40 ns after EN. The wake run counts only if the envelope of each of its last 40 periods (the 10 ns that end 40 ns after EN) lies within 0.1 dB of the final value, and the printed tail is the largest of those deviations. Otherwise the run prints `t_wake_ns = unsettled`, which sign-off reads as no figure, so that a slow tail fails the row instead of passing it. The -5 dBm run also prints the largest drain-source, gate-source and gate-drain voltage of any MOS of the simulated netlist over the enable and the disable (vds_peak_v, vgs_peak_v, vgd_peak_v), the enable switches included, and names the device and the time in a line of its own.
+The envelope of rf_out is the amplitude of the carrier over each whole period from t = 0, taken by a one-period DFT on 100 points a period. The final value is the mean envelope over the last 40 periods of the final-value run. That run must itself have settled: its last 40 periods may differ from the 40 before them by at most 0.05 dB, or the wake against it prints no t_wake either, and the drift is printed as final_drift_db. In a schematic probe of an earlier driver with a wake window, a 20 ns final-value run read 0.08 dB above a 40 ns one at ss, -40 C and 1.26 V with -5 dBm, which is why the run lasts 40 ns. t_wake is the time from EN to the end of the last period whose envelope lies more than 1 dB from the final value, within the 40 ns after EN. The wake run counts only if the envelope of each of its last 40 periods (the 10 ns that end 40 ns after EN) lies within 0.1 dB of the final value, and the printed tail is the largest of those deviations. Otherwise the run prints `t_wake_ns = unsettled`, which sign-off reads as no figure, so that a slow tail fails the row instead of passing it. The -5 dBm run also prints the largest drain-source, gate-source and gate-drain voltage of any MOS of the simulated netlist over the enable and the disable (vds_peak_v, vgs_peak_v, vgd_peak_v), the enable switches included, and names the device and the time in a line of its own.
 
 | Figure | Printed | Row |
 |---|---|---|
@@ -97,55 +97,62 @@ The envelope of rf_out is the amplitude of the carrier over each whole period fr
 
 ## Wake from cold
 
-The wake from cold starts from vdd at 0 V. vdd rises linearly to the corner's supply over 1 us with every enable low, rst_n low, the clock stopped and no carrier, and the run is taken at a 10 ns step until 3.02 ns before EN. The node voltages at that time are written as .ic lines, and the wake run is repeated from them with the carrier and the clock on from its start. EN comes 20 us after vdd reaches 1.14 V. This vdd-to-EN time is part of the datasheet. At ss the keep-alive brings g1 and g3 to 0.7864 V by then, 1.7 mV under their hold of 0.7881 V, and at tt to within 0.2 mV of it (cold ramp runs of the extraction on the working tree of issue 14).
+The wake from cold starts from vdd at 0 V. vdd rises linearly to the corner's supply over 1 us with every enable low, rst_n low, the clock stopped and no carrier, and the run is taken at a 10 ns step until 3.02 ns before EN. The node voltages at that time are written as .ic lines, and the wake run is repeated from them with the carrier and the clock on from its start. EN comes 20 us after vdd reaches 1.14 V. This vdd-to-EN time is part of the datasheet. The keep-alive's hold of g1 and g3 after the cold ramp was not measured again for the present design; the wake from cold settles at every corner, crossing and sample (Measured).
 
 ## Measured
 
-Sign-off run of the extraction (`signoff run signoff/uwb_driver.toml` on the tree that places the header's parameters after its includes), tt, ss and ff:
+Sign-off run of the extraction (`signoff run signoff/uwb_driver.toml` on the tree that draws L3 and L4 within GFil.i and Rg1 at 0.5 kohm, the branch wake-window before its merge), tt, ss and ff:
 
-| Corner | Final at -20 dBm | Tail at -20 dBm | Final at -5 dBm | Tail at -5 dBm | Tail from cold | vds_peak_v | vgs_peak_v | vgd_peak_v |
-|---|---|---|---|---|---|---|---|---|
-| tt | -14.653 dBV | +1.182 dB | -8.888 dBV | +0.905 dB | +1.190 dB | 1.3202 V (XM2) | 1.2489 V (XMcl) | 1.2897 V (XM2) |
-| ss | -18.177 dBV | +0.513 dB | -12.401 dBV | +0.970 dB | +0.527 dB | 1.2106 V (XM2) | 1.1832 V (XMcl) | 1.2251 V (XM2) |
-| ff | -11.542 dBV | +0.631 dB | -5.780 dBV | +0.377 dB | +0.636 dB | 1.5230 V (XM2) | 1.3121 V (XMcl) | 1.3599 V (XM2) |
+| Corner | t_wake at -20 dBm | Tail | t_wake at -5 dBm | Tail | t_wake from cold | Tail | vds_peak_v | vgs_peak_v | vgd_peak_v |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 13.48 ns | +0.027 dB | 12.98 ns | +0.006 dB | 13.48 ns | +0.027 dB | 1.3248 V (XMwn) | 1.2738 V (XMwn) | 1.2801 V (XM2) |
+| ss | 13.48 ns | +0.055 dB | 13.48 ns | -0.052 dB | 13.48 ns | +0.069 dB | 1.2602 V (XMwn) | 1.1894 V (XMwn) | 1.2152 V (XM2) |
+| ff | 13.48 ns | +0.009 dB | 12.98 ns | +0.019 dB | 13.48 ns | +0.009 dB | 1.4313 V (XM2) | 1.3520 V (XMwn) | 1.3484 V (XM2) |
 
-The final-value runs drifted by at most 0.015 dB (ff, -20 dBm) between their last two sets of 40 periods.
+Every run settles, and the final-value runs drifted by at most 0.005 dB. t_wake is 13.48 ns at ss against the design target of 14 ns and the row's 20 ns. Over the 30 mismatch samples at tt every run settles, t_wake reads 12.98 to 13.98 ns, the largest tail is 0.054 dB and the largest final-value drift 0.003 dB, and vds_peak_v reads 1.3238 to 1.3257 V. The window closes 12 ns after EN at the worst clock phase (en_rf at 6 ns and three periods), and the envelope comes within 1 dB within the following one or two carrier periods, so t_wake follows the window's length. The peak drain-source voltage at ff falls on XM2 after EN falls (50.17 ns), when the cascode gates are released while the stage still carries the carrier, and at tt and ss on the window inverter's nmos XMwn while en_win is high.
 
-No run settled to 0.1 dB within 40 ns of EN, so t_wake has no figure at any corner, level or start. Some period of the last 40 still stands 0.38 to 1.19 dB above the enabled final value in each run, because the keep-alive holds g1 and g3 above their enabled bias and they return through Rg1 and Rg3 with time constants of about 28 and 42 ns. Over the 30 mismatch samples at tt the tails read +0.66 to +1.87 dB (final-value drifts within 0.014 dB), and vds_peak_v 1.3160 to 1.3489 V. The peak drain-source voltage falls on M2 after EN falls (50 to 56 ns), when the cascode gates are released while the stage still carries the carrier, and the peak gate-drain voltage on M2 before EN, with the carrier on the disabled driver. vds_wake misses at ff: 1.523 V on XM2 at 50.4 ns against 1.5 V.
+The wake bench at the two crossings on the same extraction, by `python3 scripts/crossings.py --work DIR`:
+
+| Crossing | t_wake at -20 dBm | Tail | t_wake at -5 dBm | Tail | t_wake from cold | Tail | vds_peak_v |
+|---|---|---|---|---|---|---|---|
+| ff 85 C 1.14 V | 13.480 ns | +0.008 dB | 12.480 ns | +0.001 dB | 13.480 ns | +0.008 dB | 1.2624 V (XMwn) |
+| ss -40 C 1.26 V | 14.480 ns | +0.035 dB | 13.980 ns | -0.019 dB | 14.730 ns | +0.028 dB | 1.3947 V (XMwn) |
+
+Before Rg1 was cut from 1 to 0.5 kohm, the wake at ss with -5 dBm did not settle on the extraction (tail -0.113 dB): the swing shifts the bias that g1 takes under drive by some 30 mV from vwin, and g1 returned to it with a time constant near 7.5 ns after the window closed (runs of `python3 -m bucsize.wake` on an earlier extraction of this tree, not committed).
 
 ## Enable order
 
-Both orders through the wake bench, in order (en_bias first) and reordered (en_rf first, en_bias last, the planted fault of `tests/faults/sequence_reordered.patch`), by `python3 scripts/wake_orders.py` on the schematic of the tree that places the header's parameters after its includes. A crossing keeps its corner's models and sheet resistances and takes the other extreme of temperature and vdd. An unsettled run gives its tail, and a run counts as settled only against a final-value run that drifted by 0.05 dB or less:
+Both orders through the wake bench, in order (en_bias first) and reordered (en_rf first, en_bias last, the planted fault of `tests/faults/sequence_reordered.patch`), by `python3 scripts/wake_orders.py`. A crossing keeps its corner's models and sheet resistances and takes the other extreme of temperature and vdd. An unsettled run gives its tail, and a run counts as settled only against a final-value run that drifted by 0.05 dB or less. On the committed schematic:
 
 | Case | Order | t_wake at -20 dBm (ns) | t_wake at -5 dBm (ns) |
 |---|---|---|---|
-| tt | en_bias first | unsettled (+0.79 dB) | unsettled (+0.22 dB) |
-| tt | en_rf first | 16.48 | 14.48 |
-| ss | en_bias first | unsettled (-0.16 dB) | unsettled (+0.34 dB) |
-| ss | en_rf first | unsettled (+0.18 dB) | unsettled (+0.15 dB) |
-| ff | en_bias first | unsettled (+0.50 dB) | 10.48 |
-| ff | en_rf first | unsettled (-0.80 dB) | unsettled (-0.35 dB) |
-| ff 85 C 1.14 V | en_bias first | unsettled (-0.35 dB) | unsettled (+0.15 dB) |
-| ff 85 C 1.14 V | en_rf first | unsettled (+0.61 dB) | unsettled (+0.16 dB) |
-| ss -40 C 1.26 V | en_bias first | unsettled (-0.14 dB) | unsettled (+0.20 dB) |
-| ss -40 C 1.26 V | en_rf first | unsettled (-2.51 dB) | unsettled (-0.56 dB) |
+| tt | en_bias first | 12.73 | 12.48 |
+| tt | en_rf first | unsettled (-0.11 dB) | 11.48 |
+| ss | en_bias first | 12.73 | 12.48 |
+| ss | en_rf first | unsettled (-0.51 dB) | unsettled (-0.15 dB) |
+| ff | en_bias first | 12.73 | 12.48 |
+| ff | en_rf first | 11.98 | 10.48 |
+| ff 85 C 1.14 V | en_bias first | 12.73 | 12.48 |
+| ff 85 C 1.14 V | en_rf first | 12.73 | 10.98 |
+| ss -40 C 1.26 V | en_bias first | 13.23 | 12.73 |
+| ss -40 C 1.26 V | en_rf first | unsettled (-0.40 dB) | unsettled (-0.12 dB) |
 
-On the schematic as it stands the reordered sequence settles within the row at tt at both levels (16.48 and 14.48 ns) while the right order does not settle, so the sequence_reordered fault would not be caught at tt. Its [[fault]] entry is not in sign-off yet, because sign-off counts a fault only on a row that passes on the clean design and t_wake does not. Both are listed in `signoff/pending`.
-
-The same script on the extraction (`--netlist build/pex/uwb_driver.spice`, same tree) settles no run of either order, the reordered tt run coming closest (+0.15 dB at -20 dBm):
+On the extraction of the same sign-off run (`--netlist build/pex/uwb_driver.spice`):
 
 | Case | Order | t_wake at -20 dBm (ns) | t_wake at -5 dBm (ns) |
 |---|---|---|---|
-| tt | en_bias first | unsettled (+1.18 dB) | unsettled (+0.90 dB) |
-| tt | en_rf first | unsettled (+0.15 dB) | unsettled (+0.26 dB) |
-| ss | en_bias first | unsettled (+0.51 dB) | unsettled (+0.97 dB) |
-| ss | en_rf first | unsettled (+0.36 dB) | unsettled (+0.45 dB) |
-| ff | en_bias first | unsettled (+0.63 dB) | unsettled (+0.38 dB) |
-| ff | en_rf first | unsettled (-0.92 dB) | unsettled (-0.24 dB) |
-| ff 85 C 1.14 V | en_bias first | unsettled (+0.45 dB) | unsettled (+0.70 dB) |
-| ff 85 C 1.14 V | en_rf first | unsettled (+0.89 dB) | unsettled (+0.56 dB) |
-| ss -40 C 1.26 V | en_bias first | unsettled (+0.20 dB) | unsettled (+0.34 dB) |
-| ss -40 C 1.26 V | en_rf first | unsettled (-3.13 dB) | unsettled (-1.61 dB) |
+| tt | en_bias first | 13.48 | 12.98 |
+| tt | en_rf first | 16.48 | 13.23 |
+| ss | en_bias first | 13.48 | 13.48 |
+| ss | en_rf first | unsettled (-0.42 dB) | unsettled (-0.15 dB) |
+| ff | en_bias first | 13.48 | 12.98 |
+| ff | en_rf first | 12.73 | 11.48 |
+| ff 85 C 1.14 V | en_bias first | 13.48 | 12.48 |
+| ff 85 C 1.14 V | en_rf first | 13.48 | 11.98 |
+| ss -40 C 1.26 V | en_bias first | 14.48 | 13.98 |
+| ss -40 C 1.26 V | en_rf first | unsettled (-0.33 dB) | unsettled (-0.11 dB) |
+
+With the window fired from the en_rf edge, the reordered sequence drives the gates onto the unpowered copy, and they must then return through Rg1 and Rg3 once the reference is on. Rg1 and Rg3 are now small enough that they return within the row at tt, ff and the hot crossing, so the fault fails t_wake only at ss and the cold crossing, where the reordered runs do not settle. Sign-off's faults check runs the patched copy at tt, ss and ff and sees t_wake fail, so the fault is caught, and the corners where it is not are listed as `miss:wake:reorder_not_caught`. The design was not slowed to catch it.
 
 ## Tests
 
