@@ -247,6 +247,32 @@ def test_floorplan_without_a_trunk_fails():
         floorplan.check(floorplan.parse(data), stage, route.routed(stage))
 
 
+@pytest.mark.parametrize("lanes, message", [
+    ({"layer": "Metal4", "width": 1.0, "path": [[0.0, 0.0], [10.0, 0.0]]}, "lanes is not a list"),
+    (["Metal4"], "lane 0 is not a table"),
+    ([{"layer": "Metal4", "path": [[0.0, 0.0], [10.0, 0.0]]}], "lane 0 has no width"),
+    ([{"layer": "Metal4", "width": 1.0, "path": [[0.0, 0.0], [10.0, 5.0]]}], "not a horizontal or vertical run"),
+    ([{"layer": "Metal4", "width": 1.0, "path": [[0.0, 0.0], [10.0, 0.0]], "stub": {}}], "unknown key 'stub'"),
+])
+def test_garbled_lane_fails(lanes, message):
+    data = {"die": {"size": [100.0, 100.0]},
+            "net": {"a": {"layer": "Metal3", "width": 1.0, "path": [[0.0, 0.0], [10.0, 0.0]], "lanes": lanes}}}
+    with pytest.raises(floorplan.FloorplanError, match=message):
+        floorplan.parse(data)
+
+
+def test_lane_on_the_trunks_own_layer_fails_and_on_another_passes():
+    lane = {"width": 1.0, "path": [[0.0, 0.0], [0.0, 10.0]]}
+    data = {"die": {"size": [100.0, 100.0]},
+            "net": {"a": {"layer": "Metal3", "width": 1.0, "path": [[0.0, 0.0], [10.0, 0.0]],
+                          "lanes": [dict(lane, layer="Metal3")]}}}
+    with pytest.raises(floorplan.FloorplanError, match="trunk's own layer"):
+        floorplan.parse(data)
+    data["net"]["a"]["lanes"] = [dict(lane, layer="Metal4")]
+    trunk = floorplan.parse(data).trunks["a"]
+    assert [(run.layer, run.paths) for run in trunk.lanes] == [("Metal4", [[(0.0, 0.0), (0.0, 10.0)]])]
+
+
 def test_floorplan_with_an_unknown_device_fails():
     stage = committed()
     data = floorplan_data()
