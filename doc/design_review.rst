@@ -26,7 +26,7 @@ The findings of the plan's design review are kept here with the test or run that
      - Charging the RF gates through Rg1 and Rg3 took 21 to 36 ns at ss, and swapping en_bias and en_rf changed nothing, so the reorder fault could not fail t_wake.
      - high
      - A keep-alive replica of at most 1 uA holds g1 and g3 at bias while disabled, the stages are cut at the gates of M2 and M4, and en_rf joins the reference to Rg1 and Rg3 through a series switch.
-     - The wake bench in sign-off over corners and mismatch (``doc/wake.md``), both orders at the corners and crossings by ``scripts/wake_orders.py``, and the listed miss miss:wake:reorder_not_caught_tt, because the reorder margin at tt on the schematic is negative. The sequence_reordered fault entry waits for t_wake to pass (``signoff/pending``).
+     - The wake bench in sign-off over corners and mismatch (``doc/wake.md``), both orders at the corners and crossings by ``scripts/wake_orders.py``, and the sequence_reordered fault of ``signoff/uwb_driver.toml``, which sign-off's faults check catches at ss. The reordered sequence still settles within the row at tt, ff and the hot crossing, listed as miss:wake:reorder_not_caught (``signoff/pending``).
    * - R4
      - At ff, -40 C, 1.26 V and -5 dBm, M2 saw 2.28 V and the gates of M2 and M3 peaked at 1.77 V and 1.62 V, which a single pull-down switch sees as its drain-source voltage.
      - high
@@ -84,7 +84,7 @@ The cases below were raised by reading the plan. Each was run as far as the buil
      - ``benches/settle.sp`` with the rows vdd_settle and rf_out_settle, and the sp bench with the bond wire (row V1).
    * - S5
      - The 20 ns wake needs g1 and g3 precharged by the keep-alive, which holds only if vdd was on for over 1 us before EN.
-     - The wake bench also wakes from cold: vdd ramps from 0 V over 1 us with every enable low, and EN comes 20 us after vdd reaches 1.14 V, the vdd-to-EN time of the datasheet (``doc/wake.md``). By then g1 and g3 stand within 1.7 mV of their hold at ss. Its t_wake_ns is judged by the t_wake row, which the wake from cold misses for the same slow tail as the warm wake (row V5, ``signoff/pending``).
+     - The wake bench also wakes from cold: vdd ramps from 0 V over 1 us with every enable low, and EN comes 20 us after vdd reaches 1.14 V, the vdd-to-EN time of the datasheet (``doc/wake.md``). Its t_wake_ns is judged by the t_wake row, and with the wake window it settles at every corner and sample (13.48 to 13.98 ns, ``doc/wake.md``).
      - The wake from cold of ``python3 -m bucsize.wake`` in sign-off at tt, ss and ff and over the 30 mismatch samples.
 
 Review of the landed main stage
@@ -181,17 +181,17 @@ The findings below came from a reading of the whole driver as it landed (sizing,
      - The en_rf switch was two stacked NMOS with their gates at vdd, so at ss it moved vbrf by 137 mV for 1 uA drawn through it, and Rka, connected while enabled, held the enabled g1 and g3 14.6 mV above vref at ss.
      - high
      - en_rf joins vref to vbrf through a transmission gate of 50 um devices (200 ohm at ss), the window stacks are transmission gates sized from their on-resistance at ss, and the keep-alive reaches vbrf through a transmission gate that en_rf opens. Correcting the bias cost about 0.7 dB of S21 at ss, which the retune took back with 4.5 mA in the first stage.
-     - ``tests/test_bias.py`` (|vbrf - vref| within 2 mV at tt, ss, ff and both crossings on the schematic, 0.04 mV at the most, with cases just inside and past the limit in both signs and a missing or garbled operating point failing) and ``tests/test_driver_dc.py``.
+     - ``tests/test_bias.py`` (|vbrf - vref| within 2 mV at tt, ss, ff and both crossings on the schematic, 0.0004 mV at the most, with cases just inside and past the limit in both signs and a missing or garbled operating point failing) and ``tests/test_driver_dc.py``.
    * - V3
      - An ss wake run of 400 ns moved 0.014 dB over its last 50 ns, so a settling rule on the run itself took -15.94 dB(V) as final, 0.63 dB above a run started at the enabled operating point, and read t_wake 22.75 ns against the false final.
      - high
      - The final value comes from a second run that starts at the enabled operating point with the same corner, sample and carrier, and a wake run whose last 40 periods lie more than 0.1 dB from it prints ``t_wake_ns = unsettled``, which fails the row. The cold segment runs without the carrier at a 10 ns step, and the carrier starts 3.02 ns (about 12 periods) before EN.
-     - ``bucsize/wake.py`` and ``benches/wake.sp`` in sign-off (bench wake), and ``tests/test_wake.py`` (2 dB steps in both directions against the hand value, a carrier that never settles, tails just inside and past 0.1 dB, a final-value run that drifts more than 0.05 dB, one schematic wake by two envelope methods). On the extraction no run settles yet: the tails read +0.38 to +1.19 dB at tt, ss and ff (``doc/wake.md``).
+     - ``bucsize/wake.py`` and ``benches/wake.sp`` in sign-off (bench wake), and ``tests/test_wake.py`` (2 dB steps in both directions against the hand value, a carrier that never settles, tails just inside and past 0.1 dB, a final-value run that drifts more than 0.05 dB, one schematic wake by two envelope methods). With the wake window every run on the extraction settles at tt, ss and ff and over the 30 samples, with tails of 0.069 dB at the most (``doc/wake.md``).
    * - V4
      - With en_rf at 2 ns, en_casc at 4 ns and en_bias at 6 ns after EN, the reordered sequence woke in 15.24 ns at tt, 15.50 ns at ff and 19.99 ns at ss, within the row and at ss faster than the right order.
      - high
-     - The reorder fault patches the XSPICE sequencer and the RTL alike (``tests/faults/sequence_reordered.patch``), and both orders were run at tt, ss, ff and the two crossings on the schematic and the extraction before the fault entry. On the schematic the reordered sequence still wakes in 16.48 and 14.48 ns at tt while the right order does not settle, so the fault would not be caught there; the [[fault]] entry waits for t_wake to pass without it. The design was not slowed.
-     - ``scripts/wake_orders.py`` (the order tables of ``doc/wake.md``), ``tests/test_controller.py`` (the patched copy asserts en_rf first in both descriptions), and the rows miss:wake:reorder_not_caught_tt and missing:fault:sequence_reordered of ``signoff/pending``.
+     - The reorder fault patches the XSPICE sequencer and the RTL alike (``tests/faults/sequence_reordered.patch``), and both orders were run at tt, ss, ff and the two crossings on the schematic and the extraction before the fault entry. With the wake window fired from the en_rf edge the reordered sequence drives the gates onto the unpowered copy; it does not settle at ss and the cold crossing, while it still settles within the row at tt, ff and the hot crossing. The design was not slowed.
+     - ``scripts/wake_orders.py`` (the order tables of ``doc/wake.md``), ``tests/test_controller.py`` (the patched copy asserts en_rf first in both descriptions), the sequence_reordered fault in sign-off (caught by t_wake at ss), and the row miss:wake:reorder_not_caught of ``signoff/pending``.
    * - V5
      - A keep-alive replica cannot hold g1 and g3 to a few millivolts (180 to 249 mV low at 1 uA), and the step at d1 lifts g1 by 46 to 74 mV on every wake, so the gates settled with 28 and 42 ns through Rg1 and Rg3.
      - high

@@ -15,6 +15,8 @@ The driver is enabled in three steps by a sequencer outside the block. en_bias t
 
 The copy is XMb drawn three times wider at the same current density, with Rwin as Rb1 drawn three times wider. Its two supply switches drop more than XMsw, so Rwin is shortened by the difference of their on-resistances at tt, and vwin stands within 0.22 mV of vref at tt, ss, ff and both crossings on the schematic with the window open (an .op of the committed schematic with every enable and the window high). Its source resistance is 97.2 ohm at ss (1/gm of XMw from the ss gm/ID table in parallel with Rwin), against the largest of 140 ohm that the target states. The copy draws 1.17 mA during the window only, so the idd_on and idd_off rows do not see it. A reordered sequence that asserts en_rf before en_bias opens the window onto an unpowered copy, because XMwb follows en_bias.
 
+While disabled, the keep-alive holds g1 and g3 within 46 mV of their enabled bias at tt, ss and ff and within 94 mV at the crossings, which the window clears, and the driver draws 0.72 uA at ss, -40 C, 1.26 V and 1.98 uA at ff, 85 C, 1.14 V, under the 5 uA of the idd_off row (an .op of the committed schematic through the bond wire at each case). While enabled, the keep-alive is cut off vbrf, and vbrf stands within 0.0004 mV of vref at tt, ss, ff and both crossings (`tests/test_bias.py`).
+
 The copy's supply switch XMww has an inverter of its own (XMyp, XMyn) whose pull-up is a 0.3 um pmos. When en_win falls, the window switches open within the fast inverter's delay and the copy stays powered for about a nanosecond more, so that the gates are not dragged toward a collapsing vwin. With one inverter for both, the gates stepped by about 7.6 mV when the window closed, in an exploratory schematic run at tt of an earlier tuning that is not committed.
 
 The window stacks see the whole swing of g1 and g3 while they are open-circuit. A middle node left floating was pumped to about 0.3 V by the gate-side transmission gate, which conducts at the extremes of the g3 swing (about -0.5 to 1.56 V at ff with -5 dBm), and the wake at ff with -5 dBm then carried a tail of +0.15 dB (exploratory schematic runs of an earlier tuning, `scripts/wake_orders.py` and the stress table, not committed). Rm1 and Rm3 hold each middle node at vbrf, and the same run with them read the envelope within 0.01 dB of its final value from 30 ns on.
