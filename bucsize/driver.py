@@ -447,17 +447,17 @@ def size_driver(target_path, tuning=None, stage=None):
 
     gm1, cgg1, cgd1 = point(m1, first)
     gm2, cgg2, _ = point(values["m2"], first)
-    gm3, cgg3, cgd3 = point(values["m3"], switch["current"])
+    _, cgg3, cgd3 = point(values["m3"], switch["current"])
     feed = values["rf_switch"]["resistance"]
-    divider = 1 / (1 / values["rd1"]["resistance"] + 1 / values["rd2"]["resistance"])
+    cascode_feed = 1 / (1 / values["rd1"]["resistance"] + 1 / values["rd2"]["resistance"])
     cap = {name: CMIM_SLOW * classe.cmim_capacitance(values[name], values[name])
            for name in ("c1", "cf", "c2", "cc3", "cg4")}
     miller = gm1 / gm2
     nodes = (BiasNode("g1", values["rg1"]["resistance"] + feed,
                       cap["c1"] + cgg1 + (cap["cf"] + cgd1) * (1 + miller) - cgd1),
-             BiasNode("g2", values["rg2"]["resistance"] + divider, cap["c2"] + cgg2),
+             BiasNode("g2", values["rg2"]["resistance"] + cascode_feed, cap["c2"] + cgg2),
              BiasNode("g3", values["rg3"]["resistance"] + feed, cap["cc3"] + cgg3 + cgd3),
-             BiasNode("g4", values["rg4"]["resistance"] + divider, cap["cg4"] + cgg3))
+             BiasNode("g4", values["rg4"]["resistance"] + cascode_feed, cap["cg4"] + cgg3))
     periods = window.get("periods")
     if isinstance(periods, bool) or not isinstance(periods, int) or periods < 1:
         raise classe.TargetError(f"window.periods must be a whole number of at least 1, not {periods!r}")
