@@ -145,6 +145,8 @@ The least margin stands on S21 at ss (1.51 dB). The sp bench of the tuning searc
 
 Over the 30 mismatch samples at tt (the same run) the rows hold: s21_4g 17.96 to 19.25 dB, s11_band -14.59 to -14.25 dB, k_min 5.26 at the least, delta_max 0.727 at the most, idd_on 9.89 to 10.96 mA and idd_off 0.92 to 0.95 uA.
 
+At ss and 1.14 V the drain of M1 sits at 0.332 V, under the 0.35 V of the headroom budget, while the gate of M2 stays 0.14 V under vdd (an .op of the committed schematic through the bond wire).
+
 S22 is set by the class-E load, which presents the switch to rf_out through Ls and Cs and is not matched to 50 ohm, so no tuning of the first stage moves it. Both stretch rows are printed by sign-off and gate nothing.
 
 ## Stress
