@@ -8,6 +8,7 @@
 | 8011bad | 8 | 4 min 59 s | 126 s | 1005 passed, 2 xfailed |
 | 689bf45 | 2 (`taskset -c 0,1` on the run) | 8 min 37 s | 220 s | 1073 passed, 2 xfailed |
 | 28c98f7 | 2 (`taskset -c 0,1` on the run) | 34 min 34 s | 407 s | 1184 passed, 3 xfailed |
+| 67ba4e8 | 8 | 17 min 56 s | 272 s | 1190 passed, 3 xfailed |
 
 The 8-core run shared the machine with one test session on two of its cores, and the run of 689bf45 (the supply feed and the settle bench) with one short test session on the other six. The run of 28c98f7 (the wake window, the wake bench over 33 points and four faults) shared the machine with light work on the other six cores. Every run ends SIGNOFF OPEN on the rows of signoff/pending and exits with 0. The run of 28c98f7 took 1088 s in the spec check and 307 s in the faults check, and misses the project's budget of 30 minutes on 2 cores by 4 min 34 s (`miss:ci:two_core_time`), within the 60 minutes of the specification.
 
