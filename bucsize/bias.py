@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from . import classe, ngspice
+from . import classe, ngspice, stagger
 
 # a crossing keeps its process corner's models and sheet resistances and takes the other extreme of temperature and vdd
 CASES = {"tt": ("tt", {}), "ss": ("ss", {}), "ff": ("ff", {}),
@@ -33,7 +33,7 @@ def supply_lines(corner, enables, window=0.0):
     """vdd through the bond wire, the enables at the given levels (fractions of vdd) and 50 ohm ports."""
     vdd = corner["vdd"]
     levels = dict(zip(("en_bias", "en_casc", "en_rf"), enables))
-    return "\n".join([f"Vsupply supply 0 {vdd}", "Rbond supply bond 0.1", "Lbond bond vdd 1n",
+    return "\n".join([stagger.feed_lines(vdd),
                       *(f"V{name} {name} 0 {level * vdd!r}" for name, level in levels.items()),
                       f"Ven_win en_win 0 {window * vdd!r}", "Rin rf_in 0 50", "Rout rf_out 0 50",
                       "Xdut rf_in rf_out en_bias en_casc en_rf en_win vdd 0 uwb_driver"])

@@ -31,6 +31,12 @@ class Response:
     delta_max: float
 
 
+def feed_lines(vdd):
+    """The supply of vdd through the bond wire, as every bench feeds it."""
+    return "\n".join([f"Vsupply supply 0 {vdd}", f"Rbond supply bond {BOND_RESISTANCE!r}",
+                      f"Lbond bond vdd {BOND_INDUCTANCE!r}"])
+
+
 def wiring_lines(wiring):
     """The layout's capacitance on each RF net, as capacitors to ground from the nets inside the driver."""
     return "\n".join(f"Cwiring_{net} xdut.{net} 0 {value!r}" for net, value in sorted(wiring.items()))
@@ -42,9 +48,7 @@ def sp_deck(netlist, corner, wiring=None):
 {classe.stage_header(corner)}
 {netlist}
 {wiring_lines(wiring or {})}
-Vsupply supply 0 {corner['vdd']}
-Rbond supply bond {BOND_RESISTANCE!r}
-Lbond bond vdd {BOND_INDUCTANCE!r}
+{feed_lines(corner['vdd'])}
 Veb en_bias 0 {corner['vdd']}
 Vec en_casc 0 {corner['vdd']}
 Ver en_rf 0 {corner['vdd']}

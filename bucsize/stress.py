@@ -140,9 +140,7 @@ def stress_deck(netlist, corner, frequency=4.0e9, power_dbm=-5.0, periods=PERIOD
 {classe.stage_header(corner)}
 {END_CARD.sub("", text)}
 {stagger.wiring_lines(wiring or {})}
-Vsupply supply 0 {corner['vdd']}
-Rbond supply bond 0.1
-Lbond bond vdd 1n
+{stagger.feed_lines(corner['vdd'])}
 Vbias en_bias 0 {corner['vdd']}
 Vcasc en_casc 0 {corner['vdd']}
 Vrf en_rf 0 {corner['vdd']}

@@ -177,3 +177,29 @@ def test_crossing_study_runs_the_two_crossings_and_refuses_a_missing_netlist(tmp
     import crossings
     assert [bias.case(name)["temp"] for name in crossings.CROSSINGS] == [85, -40]
     assert [bias.case(name)["process"] for name in crossings.CROSSINGS] == ["ff", "ss"]
+
+
+# switches sized from their on-resistance at ss
+
+@pytest.mark.parametrize("resistance", [200.0, 500.0])
+def test_switch_meets_its_resistance_and_one_finger_less_does_not(resistance):
+    found = driver.gate_for(resistance, "ss", 0.7)
+    assert found["resistance"] <= resistance
+    assert driver.gate_resistance("ss", 0.7, found["width"] - 2e-6) > resistance
+
+
+def test_stacked_switch_against_two_gates_in_series():
+    one = driver.gate_resistance("ss", 0.7, 20e-6)
+    assert driver.gate_resistance("ss", 0.7, 20e-6, stack=2) == pytest.approx(2 * one, rel=0.05)
+
+
+@pytest.mark.parametrize("resistance", [0.0, -100.0, float("nan")])
+def test_garbled_switch_resistance_fails(resistance):
+    with pytest.raises(classe.TargetError):
+        driver.gate_for(resistance, "ss", 0.7)
+
+
+@pytest.mark.parametrize("density", [1e-9, 1e9])
+def test_density_outside_the_table_fails(density):
+    with pytest.raises(classe.TargetError, match="outside the tt gm/ID table"):
+        driver.operating_row(density)

@@ -89,3 +89,11 @@ def test_search_raises_the_least_margin_of_a_detuned_target(tmp_path):
     best = stagger.search(detuned, 24)
     assert best["margin"] > start["margin"]
     assert set(best["tuning"]) == set(stagger.driver.TUNING)
+
+
+def test_feed_of_the_search_and_the_stress_deck_is_the_targets_bond_wire():
+    from test_benches import bond_wire, supply_feed
+    inductance, resistance = bond_wire()
+    # the same reader as the benches', on a deck of the feed and one instance on vdd
+    feed = supply_feed("\n".join(["feed", stagger.feed_lines("{vdd}"), "Xdut rf_in vdd uwb_driver"]))
+    assert feed == {"lbond": pytest.approx(inductance, rel=1e-12), "rbond": pytest.approx(resistance, rel=1e-12)}
