@@ -29,7 +29,8 @@ BAND = slice(210, 381)
 SP_FIGURES = ("s21_4g_db", "s21_min_db", "s11_max_db", "s22_max_db", "k_min", "delta_max", "gd_var_ps")
 SUPPLY_FIGURES = ("idd_on_ma", "idd_off_ua")
 SETTLE_FIGURES = ("vdd_pp_mv", "rf_out_pp_mv")
-FIGURES = {"sp.sp": SP_FIGURES, "supply.sp": SUPPLY_FIGURES, "settle.sp": SETTLE_FIGURES}
+WINDOW_FIGURES = ("s21_4g_db", "k_min", "delta_max")
+FIGURES = {"sp.sp": SP_FIGURES, "sp_window.sp": WINDOW_FIGURES, "supply.sp": SUPPLY_FIGURES, "settle.sp": SETTLE_FIGURES}
 SIGNOFF_BENCHES = tomllib.loads((ROOT / "signoff/uwb_driver.toml").read_text())["bench"]
 # the decks that sign-off runs as they are; the wake deck is run by its own command and has tests of its own
 BENCHES = sorted(Path(entry["deck"]).name for entry in SIGNOFF_BENCHES if "deck" in entry)
@@ -233,6 +234,9 @@ SP_CASES = {
     "amplifier_10db": amplifier_case(0.2086, 39.9, 39.9, 500, 1e-15, 1e-6),
     "supply_arm": Case("bench_supply_arm.spice", (("arm_r", 50),), supply_arm(50), delay_by_difference(supply_arm(50))),
 }
+# a transconductor whose feedback resistor conducts only with en_win at the supply: the window deck sees the
+# feedback, the sp deck does not
+WINDOW_CASE = (("amplifier_gm", 0.12), ("input_r", 60), ("output_r", 40), ("feedback_r", 300))
 
 
 def db(values):
@@ -255,8 +259,20 @@ def hand_figures(case):
     }
 
 
-def measure_case(case, vdd=1.2, sweep=None):
-    return measure("sp.sp", SP_CASES[case].cell, vdd, SP_CASES[case].parameters, sweep)
+def worst_by_hand(case, name, frequencies):
+    s11, s12, s21, s22 = SP_CASES[case].scattering(frequencies)
+    delta = s11 * s22 - s12 * s21
+    return {
+        "s21_min_db": db(s21),
+        "s11_max_db": db(s11),
+        "s22_max_db": db(s22),
+        "k_min": (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21)),
+        "delta_max": abs(delta),
+    }[name]
+
+
+def measure_case(case, vdd=1.2, sweep=None, bench="sp.sp"):
+    return measure(bench, SP_CASES[case].cell, vdd, SP_CASES[case].parameters, sweep)
 
 
 def close(measured, hand, name):
@@ -279,13 +295,13 @@ def test_deck_leaves_models_cells_and_temperature_to_signoff(bench):
     assert "vdd" not in sources and all(net in sources for net in ENABLES + ("en_win",))
 
 
-@pytest.mark.parametrize("bench", ["sp.sp", "supply.sp"])
-def test_enables_are_held_at_the_supply(bench):
+@pytest.mark.parametrize("bench, window", [("sp.sp", "0"), ("supply.sp", "0"), ("sp_window.sp", "{vdd}")])
+def test_enables_are_held_at_the_supply(bench, window):
     sources = {words[1]: words[2:] for words in map(str.split, (ROOT / "benches" / bench).read_text().splitlines())
                if words and words[0].lower().startswith("v")}
     assert all(sources[net] == ["0", "{vdd}"] for net in ENABLES)
-    # the wake window is closed in a steady state
-    assert sources["en_win"] == ["0", "0"]
+    # the wake window is closed in a steady state, and open in the window deck
+    assert sources["en_win"] == ["0", window]
 
 
 # bond wire
@@ -355,8 +371,9 @@ def test_sp_sees_the_bond_wire():
     assert measure_case("supply_arm")["s21_4g_db"] == pytest.approx(hand, abs=0.005)
 
 
-def test_sp_ports_are_50_ohm():
-    lines = (ROOT / "benches/sp.sp").read_text().splitlines()
+@pytest.mark.parametrize("bench", ["sp.sp", "sp_window.sp"])
+def test_sp_ports_are_50_ohm(bench):
+    lines = (ROOT / "benches" / bench).read_text().splitlines()
     assert "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50" in lines
     assert "vport2 rf_out 0 dc 0 ac 1 portnum 2 z0 50" in lines
     assert SWEEP in lines
@@ -369,6 +386,41 @@ def test_sp_figures_against_hand_values(case):
     measured, hand = measure_case(case), hand_figures(case)
     wrong = {name: (measured[name], round(float(hand[name]), 6)) for name in SP_FIGURES if not close(measured[name], hand[name], name)}
     assert not wrong
+
+
+@pytest.mark.parametrize("case", ["series_rl", "amplifier_rc", "amplifier_rl", "supply_arm"])
+def test_window_stability_against_hand_values(case):
+    measured, hand = measure_case(case, bench="sp_window.sp"), hand_figures(case)
+    assert all(close(measured[name], hand[name], name) for name in WINDOW_FIGURES)
+
+
+@pytest.mark.parametrize("case, name, at, other", [
+    ("amplifier_rc", "k_min", 12e9, 1e9),
+    ("amplifier_rl", "k_min", 1e9, 12e9),
+    ("series_rl", "delta_max", 12e9, 1e9),
+    ("series_rc", "delta_max", 1e9, 12e9),
+])
+def test_window_worst_is_found_at_either_end(case, name, at, other):
+    hand = worst_by_hand(case, name, np.array([at, other]))
+    measured = measure_case(case, bench="sp_window.sp")[name]
+    assert close(measured, hand[0], name) and not close(measured, hand[1], name)
+
+
+def stability(scattering):
+    s11, s12, s21, s22 = scattering(GRID)
+    delta = s11 * s22 - s12 * s21
+    rollett = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
+    return {"s21_4g_db": db(s21[AT_4G]), "k_min": rollett.min(), "delta_max": abs(delta).max()}
+
+
+def test_window_deck_opens_the_window():
+    gm, input_r, output_r, feedback_r = (value for _, value in WINDOW_CASE)
+    opened = stability(amplifier(gm, input_r, output_r, 1 / (1 / feedback_r + 1e-6), 0, 1e30))
+    closed = stability(amplifier(gm, input_r, output_r, 1e6, 0, 1e30))
+    assert opened["s21_4g_db"] < closed["s21_4g_db"] - 1
+    measured = measure("sp_window.sp", "bench_window.spice", 1.2, WINDOW_CASE)
+    assert all(measured[name] == pytest.approx(opened[name], rel=1e-4) for name in WINDOW_FIGURES)
+    assert measure("sp.sp", "bench_window.spice", 1.2, WINDOW_CASE)["s21_4g_db"] == pytest.approx(closed["s21_4g_db"], abs=0.005)
 
 
 def test_attenuator_by_hand():
@@ -394,16 +446,7 @@ def test_attenuator_by_hand():
     ("series_rc", "delta_max", 1e9, 12e9),
 ])
 def test_worst_is_found_at_either_end(case, name, at, other):
-    s11, s12, s21, s22 = SP_CASES[case].scattering(np.array([at, other]))
-    delta = s11 * s22 - s12 * s21
-    by_name = {
-        "s21_min_db": db(s21),
-        "s11_max_db": db(s11),
-        "s22_max_db": db(s22),
-        "k_min": (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21)),
-        "delta_max": abs(delta),
-    }
-    hand, elsewhere = by_name[name]
+    hand, elsewhere = worst_by_hand(case, name, np.array([at, other]))
     measured = measure_case(case)[name]
     assert close(measured, hand, name) and not close(measured, elsewhere, name)
 
@@ -488,6 +531,8 @@ def row(name):
     ("s22_band", "amplifier_12db"),
     ("k_min", "series_rl"),
     ("delta_max", "series_rl"),
+    ("k_min_window", "series_rl"),
+    ("delta_max_window", "series_rl"),
     ("gd_var", "series_rlc_4g"),
     ("idd_on", None),
     ("idd_off", None),
@@ -495,8 +540,10 @@ def row(name):
 def test_just_past_each_limit(name, case):
     entry = row(name)
     bench, figure = entry["figure"].split(".")
-    measured = measure_case(case)[figure] if bench == "sp" else measure("supply.sp", "bench_supply.spice")[figure]
-    hand = hand_figures(case)[figure] if bench == "sp" else supply_by_hand(1.2)[figure]
+    if bench == "supply":
+        measured, hand = measure("supply.sp", "bench_supply.spice")[figure], supply_by_hand(1.2)[figure]
+    else:
+        measured, hand = measure_case(case, bench=f"{bench}.sp")[figure], hand_figures(case)[figure]
     bar = entry.get("min", entry.get("max"))
     assert close(measured, hand, figure)
     assert (measured < bar) if "min" in entry else (measured > bar)
