@@ -3,6 +3,7 @@ import math
 import numpy as np
 
 from . import classe, ngspice, stagger
+from .driver import WINDOW_GATES
 
 # a crossing keeps its process corner's models and sheet resistances and takes the other extreme of temperature and vdd
 CASES = {"tt": ("tt", {}), "ss": ("ss", {}), "ff": ("ff", {}),
@@ -64,13 +65,14 @@ def offset_holds(figures, limit=REFERENCE_OFFSET):
     return reference_offset(figures) <= limit
 
 
-def step_deck(netlist, corner, start):
-    """The driver enabled with the window open, as during a wake, with g1 and g3 held at start for the operating
-    point and released at time 0."""
+def step_deck(netlist, corner, starts):
+    """The driver enabled with the window open, as during a wake, with g1 and g3 held at starts ({gate: volts}) for
+    the operating point and released at time 0."""
+    held = " ".join(f"v(xdut.{gate})={starts[gate]!r}" for gate in WINDOW_GATES)
     return "\n".join([
         "uwb_driver window step", classe.stage_header(corner), netlist, supply_lines(corner, (1, 1, 1), window=1),
-        f".ic v(xdut.g1)={start!r} v(xdut.g3)={start!r}", ".control", "set wr_singlescale", "set wr_vecnames",
-        f"tran {STEP_TIME!r} {STEP_STOP!r} 0 {STEP_TIME!r}", "wrdata step.txt v(xdut.g1) v(xdut.g3) v(xdut.vwin)",
+        f".ic {held}", ".control", "set wr_singlescale", "set wr_vecnames",
+        f"tran {STEP_TIME!r} {STEP_STOP!r} 0 {STEP_TIME!r}", "wrdata step.txt v(xdut.g1) v(xdut.g3)",
         ".endc", ".end", ""])
 
 
@@ -91,20 +93,24 @@ def time_constant(time, values):
 
 
 def window_step(netlist, name="ss"):
-    """Time constants of g1 and g3 settling from the window's copy, from STEP_SIZE under the copy's voltage."""
+    """Time constants of g1 and g3 settling from their copies, each from STEP_SIZE under its copy's voltage."""
     corner = case(name)
-    probe = "\n".join([f"uwb_driver window copy, {name}", classe.stage_header(corner), netlist,
-                       supply_lines(corner, (1, 1, 1), window=1), ".control", "op", "let vwin = v(xdut.vwin)",
-                       "print vwin", ".endc", ".end", ""])
-    vwin = ngspice.run(probe).get("vwin")
-    if vwin is None:
-        raise BiasError("the window's operating point printed no vwin")
-    _, texts = ngspice.run(step_deck(netlist, corner, vwin - STEP_SIZE), read=["step.txt"])
+    copies = {gate: f"vwin{gate[1]}" for gate in WINDOW_GATES}
+    probe = "\n".join([f"uwb_driver window copies, {name}", classe.stage_header(corner), netlist,
+                       supply_lines(corner, (1, 1, 1), window=1), ".control", "op",
+                       *(f"let {copy} = v(xdut.{copy})" for copy in copies.values()),
+                       "print " + " ".join(copies.values()), ".endc", ".end", ""])
+    figures = ngspice.run(probe)
+    missing = [copy for copy in copies.values() if copy not in figures]
+    if missing:
+        raise BiasError(f"the window's operating point printed no {', '.join(missing)}")
+    starts = {gate: figures[copy] - STEP_SIZE for gate, copy in copies.items()}
+    _, texts = ngspice.run(step_deck(netlist, corner, starts), read=["step.txt"])
     lines = texts["step.txt"].splitlines()
     try:
         rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
     except ValueError:
         raise BiasError("the step run wrote a line that is not numbers") from None
-    if rows.ndim != 2 or rows.shape[1] != 4:
-        raise BiasError("the step run wrote no table of time, g1, g3 and vwin")
+    if rows.ndim != 2 or rows.shape[1] != 3:
+        raise BiasError("the step run wrote no table of time, g1 and g3")
     return {"g1": time_constant(rows[:, 0], rows[:, 1]), "g3": time_constant(rows[:, 0], rows[:, 2])}

@@ -25,6 +25,8 @@ TUNING = ("c1", "l1", "rf", "cf", "l3", "c2", "c3", "l4", "l6", "c6", "cc3")
 SWITCHES = {"inverter": {"pmos": 1.0e-6, "nmos": 0.5e-6}, "bias_switch": {"width": 20e-6, "fingers": 10},
             "pulldown": {"width": 1.0e-6}}
 BIAS_NODES = ("g1", "g2", "g3", "g4")
+# the gates that the wake window drives, each from a copy of its own
+WINDOW_GATES = ("g1", "g3")
 
 # transmission gates are sized at ss from a unit gate of this width, with equal nmos and pmos
 UNIT_GATE = 10e-6
@@ -234,16 +236,16 @@ class Window:
     switch_capacitance: float = 0.0
 
     def time_constant(self, gate):
-        """Elmore time constant of a gate from the copy, through a stack of two gates of switch_resistance in all.
+        """Elmore time constant of a gate from its copy, through a stack of two gates of switch_resistance in all.
 
         Each transmission gate puts half its channel capacitance (switch_capacitance) on either side, so the middle
-        node carries one whole and the gate and the copy's node half of it. The source resistance carries both
-        stacks.
+        node carries one whole and the gate and the copy's node half of it. Each gate has a copy of its own, whose
+        source resistance carries its own stack alone.
         """
         half = self.switch_resistance / 2
         own = gate.capacitance + self.switch_capacitance / 2
-        stacks = sum(node.capacitance + 2 * self.switch_capacitance for node in self.gates)
-        return self.source_resistance * stacks + half * (self.switch_capacitance + own) + half * own
+        stack = gate.capacitance + 2 * self.switch_capacitance
+        return self.source_resistance * stack + half * (self.switch_capacitance + own) + half * own
 
 
 def check_time_constants(nodes, largest, window=None, window_largest=None):
@@ -303,12 +305,12 @@ class Driver:
         part = values["rka"]
         rows.append(("Rka", f"{part['resistance'] / 1e3:.1f} kohm",
                      f"rhigh w {part['width'] * 1e6:.2f} um, l {part['length'] * 1e6:.2f} um"))
-        for name in ("m1", "m2", "m3", "mb", "mka", "mw"):
+        for name, label in (("m1", "M1"), ("m2", "M2"), ("m3", "M3"), ("mb", "MB"), ("mka", "MKA"), ("mw", "Mwc1, Mwc3")):
             part = values[name]
-            rows.append((name.upper(), f"{part['width'] * 1e6:.2f} um",
+            rows.append((label, f"{part['width'] * 1e6:.2f} um",
                          f"sg13_lv_nmos l {part['length'] * 1e6:g} um, ng {part['fingers']}"))
         part = values["rwin"]
-        rows.append(("Rwin", f"{part['resistance']:.1f} ohm",
+        rows.append(("Rwin1, Rwin3", f"{part['resistance']:.1f} ohm",
                      f"rppd w {part['width'] * 1e6:.2f} um, l {part['length'] * 1e6:.2f} um"))
         part = values["rm"]
         rows.append(("Rm1, Rm3", f"{part['resistance'] / 1e3:.1f} kohm",
@@ -328,7 +330,7 @@ class Driver:
                   f"{node.time_constant * 1e9:6.3f} ns" for node in self.nodes]
         window = self.window
         if window is not None:
-            lines.append(f"window: {window.periods} periods of {window.clock * 1e9:g} ns, copy {window.current * 1e3:.2f} mA "
+            lines.append(f"window: {window.periods} periods of {window.clock * 1e9:g} ns, a copy a gate of {window.current * 1e3:.2f} mA "
                          f"with {window.source_resistance:.1f} ohm at ss, time constant "
                          + ", ".join(f"{gate.name} {window.time_constant(gate) * 1e9:.3f} ns" for gate in window.gates))
         return "\n".join(lines) + "\n"
@@ -420,16 +422,17 @@ def size_driver(target_path, tuning=None, stage=None):
     values["rm"] = {"resistance": middle, "width": keep_alive_resistor_width,
                     "length": rhigh_length(middle, keep_alive_resistor_width)}
 
-    # window copy of Mb at its current density, with Rwin as Rb1 drawn ratio times wider
+    # a copy of Mb for each window gate at its current density, with Rwin as Rb1 drawn ratio times wider
     ratio = window.get("copy_ratio")
     if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 1:
         raise classe.TargetError(f"window.copy_ratio must be a whole number of at least 1, not {ratio!r}")
-    # the copy's two supply switches drop more than XMsw does, so Rwin is shortened by the difference at tt
+    # the two supply switches that the copies share drop more than XMsw does, so Rwin is shortened by the
+    # difference at tt
     values["mw"] = {"width": ratio * mb["width"], "length": length, "fingers": ratio * mb["fingers"]}
     values["copy_switch"] = mos(_value(window, "window", "copy_switch_width"), length, finger)
     bias_switch = gate_resistance("tt", vdd, SWITCHES["bias_switch"]["width"], kinds="p")
     copy_switch = gate_resistance("tt", vdd, values["copy_switch"]["width"], stack=2, kinds="p")
-    headroom = (reference + divider) * bias_switch - ratio * reference * copy_switch
+    headroom = (reference + divider) * bias_switch - len(WINDOW_GATES) * ratio * reference * copy_switch
     values["rwin"] = resistor(values["rb1"]["resistance"] / ratio + headroom / (ratio * reference),
                               ratio * resistor_width)
     _, gm, _, _ = operating_row(reference / mb["width"], SLOW)
@@ -463,7 +466,7 @@ def size_driver(target_path, tuning=None, stage=None):
         raise classe.TargetError(f"window.periods must be a whole number of at least 1, not {periods!r}")
     found = Window(periods=periods, clock=_value(window, "window", "clock"), current=ratio * reference,
                    source_resistance=source, switch_resistance=values["window_switch"]["resistance"],
-                   gates=(nodes[0], nodes[2]), switch_capacitance=2 * cgg3 / values["m3"]["width"]
+                   gates=tuple(node for node in nodes if node.name in WINDOW_GATES), switch_capacitance=2 * cgg3 / values["m3"]["width"]
                    * values["window_switch"]["width"])
     check_time_constants(nodes, {name: _value(largest, "time_constant", name) for name in BIAS_NODES}, found,
                          _value(window, "window", "largest_time_constant"))

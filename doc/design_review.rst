@@ -195,5 +195,10 @@ The findings below came from a reading of the whole driver as it landed (sizing,
    * - V5
      - A keep-alive replica cannot hold g1 and g3 to a few millivolts (180 to 249 mV low at 1 uA), and the step at d1 lifts g1 by 46 to 74 mV on every wake, so the gates settled with 28 and 42 ns through Rg1 and Rg3.
      - high
-     - The wake is closed by settling. For three clock periods from the en_rf edge (en_win), a copy of Mb three times wider (97 ohm at ss, powered only with en_bias and en_win) drives g1 and g3 through stacks of two transmission gates (200 ohm at ss), and the target bounds the time constant of every bias node and of the window. Rg1 and Rg3 are 1 kohm, Rg2 2 kohm, and C1 and Cc3 come from a search held to those bounds (``doc/wake.md``, Bias network).
-     - ``tests/test_bias.py`` (the window's step at ss against the hand time constant, 1.935 against 1.735 ns on g1, and C1 just over and under each limit), ``tests/test_controller.py`` (en_win in the RTL and the XSPICE model against the vectors), ``scripts/wake_orders.py`` on the schematic and the extraction, ``scripts/crossings.py`` on the extraction, and the wake bench in sign-off at tt, ss and ff and over the 30 samples (``doc/wake.md``).
+     - The wake is closed by settling. For three clock periods from the en_rf edge (en_win), a copy of Mb three times wider for each of g1 and g3 (95 ohm at ss, powered only with en_bias and en_win) drives its gate through a stack of two transmission gates (200 ohm at ss), and the target bounds the time constant of every bias node and of the window. Rg1 is 0.5 kohm, Rg3 1 kohm, Rg2 2 kohm, and C1 and Cc3 come from a search held to those bounds (``doc/wake.md``, Bias network).
+     - ``tests/test_bias.py`` (the window's step at ss against the hand time constant, 1.50 against 1.414 ns on g1 and 1.19 against 0.884 ns on g3, the latter listed as miss:window:g3_step_hand, and C1 just over and under each limit), ``tests/test_controller.py`` (en_win in the RTL and the XSPICE model against the vectors), ``scripts/wake_orders.py`` on the schematic and the extraction, ``scripts/crossings.py`` on the extraction, and the wake bench in sign-off at tt, ss and ff and over the 30 samples (``doc/wake.md``).
+   * - V6
+     - With the window open both stacks shared the copy's node, which joined g3 to g1: K -4.20 at ff on the extraction.
+     - high
+     - A copy for each gate.
+     - Bench sp_window in sign-off (k_min_window, delta_max_window).

@@ -1,4 +1,5 @@
-"""The wake bench at the two corner crossings, as sign-off runs it at a corner, for doc/wake.md."""
+"""The wake bench and the sp_window deck at the two corner crossings, as sign-off runs them at a corner, for
+doc/wake.md."""
 import argparse
 import subprocess
 import sys
@@ -8,9 +9,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bucsize import bias, wake  # noqa: E402
+from bucsize import bias, ngspice, wake  # noqa: E402
 
 CROSSINGS = [name for name in bias.CASES if name not in ("tt", "ss", "ff")]
+
+
+def window_deck(header, netlist):
+    """benches/sp_window.sp as sign-off runs a deck: the header and the netlist in place of its title line."""
+    lines = (ROOT / "benches/sp_window.sp").read_text().splitlines()
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    return "\n".join([f"* {lines[0]}", header.read_text(), f".include {netlist}", *body, ".end", ""])
 
 
 def one(work, netlist, name):
@@ -20,8 +28,15 @@ def one(work, netlist, name):
     done = subprocess.run([sys.executable, "-m", "bucsize.wake", str(ROOT / "benches/wake.sp"), "--header", str(header),
                            "--netlist", str(netlist), "--work", str(folder / "runs")], cwd=ROOT, capture_output=True,
                           text=True)
-    (folder / "wake.txt").write_text(done.stdout + done.stderr)
-    return name, done.returncode, done.stdout + done.stderr
+    text, status = done.stdout + done.stderr, done.returncode
+    try:
+        figures = ngspice.run(window_deck(header, netlist), folder=folder / "sp_window")
+        text += "".join(f"{figure}_window = {figures[figure]:.4f}\n" for figure in ("k_min", "delta_max"))
+    except (ngspice.SimulationError, KeyError) as error:
+        text += f"sp_window failed: {error}\n"
+        status = status or 1
+    (folder / "wake.txt").write_text(text)
+    return name, status, text
 
 
 def main(argv=None):

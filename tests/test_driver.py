@@ -77,8 +77,9 @@ def test_mirror_devices_at_the_current_density_of_m3():
     assert width(devices["XM1"]) == pytest.approx(width(devices["XM3"]) * 4.5 / 7.8, rel=0.01)
     # Mb takes whole fingers of M3's 2 um: 0.4 / 7.8 of 160 um is 4.1 fingers, so 4 of them
     assert width(devices["XMb"]) == pytest.approx(8e-6, rel=1e-9) and devices["XMb"].values["ng"] == "4"
-    # the copy is three times Mb, finger for finger
-    assert width(devices["XMw"]) == pytest.approx(3 * 8e-6, rel=1e-9) and devices["XMw"].values["ng"] == "12"
+    # each gate's copy is three times Mb, finger for finger
+    for copy in ("XMwc1", "XMwc3"):
+        assert width(devices[copy]) == pytest.approx(3 * 8e-6, rel=1e-9) and devices[copy].values["ng"] == "12"
 
 
 def test_bias_resistors_against_hand_values():

@@ -63,13 +63,14 @@ The extraction gives vdd, vss, vdamp and vdd4 no series resistance, because `pex
 
 The bias, keep-alive and enable devices stand in a block below the main stage, under none of the spirals. The pmos (Mbp, Mcp, Msw, Mrp and Mr2, turned m0 so that the sources on vdd face the vdd branch above them) stand over a row of nmos, and Mcl stands under Mcu, the device it is stacked with. Mk2 lies on its side (r90), because its source, on vbrf, would face up in the row. Mr1 and Mr2, the transmission gate of en_rf, stand one above the other. Mr1 is turned m0, so that its source faces the vref lane and its drain the lower vbrf lane, and the source of Mr2, which faces up, reaches vref through a short vertical beside it. Mk1 and Mka stand at the right end of the nmos row, and Rka lies along the upper side of the vdd branch with its vka head at that end. The bias lanes are Metal3 and their stubs Metal4, so that a stub can cross the other lanes, and the enables rise from the lower edge on Metal4. en_rf also has a Metal3 lane among the bias lanes. vcasc and vbrf leave the block on Metal3 and run along the spine to Rg2, Rg4, Rg1, Rg3, Rm1 and Rm3.
 
-The window block stands above the bias block. The copy (Mwb, Mww, Rwin and Mw) stands at its right, with Mwb and Mww beside the vdd branch at x = 992 um. The inverters of en_win (Mwp, Mwn, Myp and Myn) stand at its top under the spine, where the nmos sources reach the vss lane of the spine and the pmos sources reach the vdd lane. en_win enters at the lower edge on Metal4 at x = 831 um, like the other enables, and rises beside the bias block to the inverters, where its Metal3 lane begins.
+The window block stands above the bias block. The copies stand at its right: Mwb and Mww beside the vdd branch at x = 992 um, Rwin1 and Mwc1 (the copy of g1) above them, and Rwin3 and Mwc3 (the copy of g3) 26 um higher, drawn as the g1 copy moved up. The inverters of en_win (Mwp, Mwn, Myp and Myn) stand at its top under the spine, where the nmos sources reach the vss lane of the spine and the pmos sources reach the vdd lane. en_win enters at the lower edge on Metal4 at x = 831 um, like the other enables, and rises beside the bias block to the inverters, where its Metal3 lane begins.
 
-vbrf, the vdd lane, vwin, enw_b and the lane of en_win run along the lower side of the spine on Metal3, in that order from the bottom. Each leaves the spine downward further right than the lane below it (at x = 840, 844, 848, 851.5 and 854.5 um), so that no vertical crosses a lane, and the stacks reach all of them through Metal4 stubs. vwin and its stubs are 2 um wide, because vwin carries the window's settling current.
+vbrf, the vdd lane, vwin1, enw_b and the lane of en_win run along the lower side of the spine on Metal3, in that order from the bottom. Each leaves the spine downward further right than the lane below it (at x = 840, 844, 848, 851.5 and 854.5 um), so that no vertical crosses a lane, and the stacks reach all of them through Metal4 stubs. vwin3 rises on Metal4 at x = 910 um, right of the inverters and of the end of en_win's Metal4, and runs to the g3 stack on a Metal3 lane at y = 419.25 um, between the lane of en_win and vcasc, so that it crosses no other lane. vwin1, vwin3 and their stubs are 2 um wide, because they carry the window's settling current.
 
 | Net | Trunk | Width (um) | Length (um) | Terminals |
 |---|---|---|---|---|
-| vwin | Metal3 | 2 | 1017 | Rwin minus, Mw drain and gate, sources of Mw1a, Mw1b, Mw3a and Mw3b |
+| vwin1 | Metal3 | 2 | 1017 | Rwin1 minus, Mwc1 drain and gate, sources of Mw1a and Mw1b |
+| vwin3 | Metal4, lanes Metal3 | 2 | 174.25, 152 and 165 | Rwin3 minus, Mwc3 drain and gate, sources of Mw3a and Mw3b |
 | en_win | Metal4, lane Metal3 | 1 | 455, 730 | port, gates of Mwp, Mwn, Myp, Myn, Mw1a, Mw1c, Mw3a and Mw3c |
 | enw_b | Metal3 | 1 | 736 | Mwp and Mwn drains, gates of Mw1b, Mw1d, Mw3b and Mw3d |
 | vdd | lane Metal3 | 2 | 927 | well rings of Mw1b, Mw1d, Mw3b and Mw3d, sources and rings of Mwp and Myp |
@@ -77,7 +78,7 @@ vbrf, the vdd lane, vwin, enw_b and the lane of en_win run along the lower side 
 | nw3 | Metal3 | 2 | 182 | Mw3c and Mw3d sources, Mw3a and Mw3b drains, Rm3 minus |
 | copy_b | Metal3 | 1 | 375.5 | Myp and Myn drains, Mww gate |
 | nwb | Metal2 | 1 | 20 | Mwb drain, Mww source |
-| vwsw | Metal2 | 1 | 18 | Mww drain, Rwin plus |
+| vwsw | Metal2 | 1 | 62 | Mww drain, Rwin1 and Rwin3 plus |
 | enr_b | Metal3 | 1 | 105 | Mrp and Mrn drains, Mr2 and Mk1 gates |
 | vka | Metal3 | 1 | 111 | Rka minus, Mka drain and gate, Mk1 and Mk2 drains |
 | en_rf | Metal4, lane Metal3 | 1 | 98, 60.1 | port, gates of Mrp, Mrn, Mr1 and Mk2 |

@@ -9,7 +9,7 @@
 | en_bias | input | high turns on the bias switch above Rb1 and the divider |
 | en_casc | input | high releases the cascode gates of M2 and M4 |
 | en_rf | input | high joins the main reference to Rg1 and Rg3 and cuts the keep-alive off them |
-| en_win | input | the wake window, high drives g1 and g3 from the copy of the reference |
+| en_win | input | the wake window, high drives g1 and g3 each from its own copy of the reference |
 | vdd | supply | 1.2 V nominal |
 | vss | ground | substrate and ground |
 
@@ -17,13 +17,13 @@
 
 M1 is the common-source input device, matched by C1, L1 and the shunt feedback Rf, Cf from d1 to g1. Its drain current flows through the choke L3 into the source of M2, whose source s2 is bypassed by C3, and C2 couples d1 to the gate of M2, so M1 and M2 form two common-source stages on one current. M2 drives L4 to vdd. The interstage is the series L6, the shunt C6 and the series Cc3 to g3, and Cc3 blocks the DC path from vdd through L4 and L6 to the gate of M3. The main stage is the stage of the main stage notes (M3, M4, Cg4, Rg4, Lp, Cp, Ls, Cs), sized by `bucsize.classe` from `design/pa_stage.toml`. Two 2 pF capacitors decouple vdd at the feeds of L4 and Lp.
 
-The PMOS switch XMsw feeds the node vsw while en_bias is high. Rb1 runs from vsw into the diode-connected Mb (the main reference vref), and the divider Rd1, Rd2 sets the cascode gate voltage vcasc, from which Rg2 biases M2 and Rg4 biases M4. While en_bias is low, XMref pulls vref to vss and vsw falls with it. While en_casc is low, a stack of two NMOS (the upper gate at vdd) pulls vcasc to vss. en_rf joins vref to vbrf, the node of Rg1 and Rg3, through a transmission gate. The keep-alive Rka (rhigh) and the replica XMka hold vbrf, and with it g1 and g3, near bias while the driver is disabled, through a transmission gate that en_rf opens. While en_win is high, a copy of Mb three times wider drives g1 and g3 through stacks of two transmission gates (the wake notes, Bias network).
+The PMOS switch XMsw feeds the node vsw while en_bias is high. Rb1 runs from vsw into the diode-connected Mb (the main reference vref), and the divider Rd1, Rd2 sets the cascode gate voltage vcasc, from which Rg2 biases M2 and Rg4 biases M4. While en_bias is low, XMref pulls vref to vss and vsw falls with it. While en_casc is low, a stack of two NMOS (the upper gate at vdd) pulls vcasc to vss. en_rf joins vref to vbrf, the node of Rg1 and Rg3, through a transmission gate. The keep-alive Rka (rhigh) and the replica XMka hold vbrf, and with it g1 and g3, near bias while the driver is disabled, through a transmission gate that en_rf opens. While en_win is high, a copy of Mb three times wider for each of g1 and g3 drives its gate through a stack of two transmission gates (the wake notes, Bias network).
 
 ## Method
 
 1. The main stage is sized first, and its bias voltage of M3 at tt is the reference voltage vref.
 2. M1 and Mb take the current density of M3 (`current.first` and `current.reference`), so one reference voltage biases M1 and M3 as mirrors of Mb. Mb takes whole fingers of M3's own 2 um finger (4 fingers, 0.39 mA), because a narrower finger moves the diode voltage by several millivolts. M2 takes its width from the gm/ID table at tt for the current of M1 at `devices.m2_gm_over_id`.
-3. Rb1 is (vdd - vref) / Iref. Rd1 and Rd2 carry `current.divider` and put vcasc at `bias.vcasc`. Rka is (vdd - vref) / `current.keep_alive`. The keep-alive device is 0.15 um wide, and its length (`devices.keep_alive_length`) was set by simulation, because so narrow a device draws 5.5 uA at 0.7 V with l = 0.95 um, far more than W/L scaling from M3 predicts. The switches that pass vref are sized at ss from the on-resistance of a 10 um transmission gate simulated there, and the window copy, Rwin and the time-constant limits follow the `[window]` and `[time_constant]` tables (the wake notes, Bias network).
+3. Rb1 is (vdd - vref) / Iref. Rd1 and Rd2 carry `current.divider` and put vcasc at `bias.vcasc`. Rka is (vdd - vref) / `current.keep_alive`. The keep-alive device is 0.15 um wide, and its length (`devices.keep_alive_length`) was set by simulation, because so narrow a device draws 5.5 uA at 0.7 V with l = 0.95 um, far more than W/L scaling from M3 predicts. The switches that pass vref are sized at ss from the on-resistance of a 10 um transmission gate simulated there, and the window copies, Rwin1, Rwin3 and the time-constant limits follow the `[window]` and `[time_constant]` tables (the wake notes, Bias network).
 4. C1, L1, Rf, Cf, L3, C2, C3, L4, L6, C6 and Cc3 are the tuning of the target. `python3 -m bucsize.stagger` finds it by a Nelder-Mead search, for a fixed count of evaluations, on the logarithms of these values. Each evaluation sizes the netlist and runs an .sp analysis from 1 to 12 GHz at tt, ss and ff with vdd through the bond wire, and the search keeps the tuning with the greatest least margin, where every sp row is held 1 dB inside its limit (10 times the margin of K and |Delta|) and S21 over the band within 2 dB of S21 at 4.0 GHz. A tuning that breaks a time-constant limit is refused by the sizing and counts as the worst margin. The search adds the `[wiring]` capacitances of the target to the RF nets, half of what the extraction of commit 2f35cec put between each net and ground, the share that brought the old schematic's S21 at 4.0 GHz to within 0.7 dB of that extraction's at every corner. The committed tuning came from `python3 -m bucsize.stagger --evaluations 300` with `current.first` at 4.5 mA (least margin 1.280 dB; 4.0 mA reached 0.056 dB), and the window stacks were then widened from 300 to 200 ohm at ss, which moved the least margin to 0.953 dB.
 5. Spirals are synthesised with `bucsize.spiral`, capacitors are square cap_cmim plates and resistors unbent rppd (rhigh for Rka), as in the main stage.
 
@@ -109,8 +109,8 @@ M2                152.46 um  sg13_lv_nmos l 0.13 um, ng 77
 M3                160.00 um  sg13_lv_nmos l 0.13 um, ng 80
 MB                  8.00 um  sg13_lv_nmos l 0.13 um, ng 4
 MKA                 0.15 um  sg13_lv_nmos l 7 um, ng 1
-MW                 24.00 um  sg13_lv_nmos l 0.13 um, ng 12
-Rwin              420.7 ohm  rppd w 3.00 um, l 4.59 um
+Mwc1, Mwc3         24.00 um  sg13_lv_nmos l 0.13 um, ng 12
+Rwin1, Rwin3      381.4 ohm  rppd w 3.00 um, l 4.14 um
 Rm1, Rm3          20.0 kohm  rhigh w 0.50 um, l 6.66 um
 en_rf switch      199.6 ohm  one transmission gate of sg13_lv_nmos and sg13_lv_pmos w 50.00 um, ng 25, at ss
 window stack      199.6 ohm  two transmission gates of sg13_lv_nmos and sg13_lv_pmos w 100.00 um, ng 50, at ss
@@ -120,7 +120,7 @@ bias nodes at ss (gate resistor and feed, capacitance on the gate, time constant
   g2   3.833 kohm   0.891 pF   3.415 ns
   g3   1.200 kohm   2.655 pF   3.185 ns
   g4   3.833 kohm   0.430 pF   1.648 ns
-window: 3 periods of 2 ns, copy 1.17 mA with 97.2 ohm at ss, time constant g1 1.735 ns, g3 1.375 ns
+window: 3 periods of 2 ns, a copy a gate of 1.17 mA with 94.9 ohm at ss, time constant g1 1.414 ns, g3 0.884 ns
 ```
 
 ## Results

@@ -8,16 +8,18 @@ The driver is enabled in three steps by a sequencer outside the block. en_bias t
 |---|---|---|---|
 | main reference | XMsw, Rb1, XMb (8 um, 4 fingers of M3's 2 um, 0.39 mA at tt) | vref at 0.686 V at tt | XMref pulls vref to vss |
 | en_rf switch | XMr1 and XMr2, one transmission gate of 50 um each, 200 ohm at ss | joins vref to vbrf | open |
-| gate resistors | Rg1 and Rg3, 1 kohm each | bias g1 and g3 from vbrf | |
+| gate resistors | Rg1 (0.5 kohm) and Rg3 (1 kohm) | bias g1 and g3 from vbrf | |
 | keep-alive | Rka (495 kohm), XMka (0.15 by 7 um), transmission gate XMk1, XMk2 | cut off vbrf | holds vbrf, and through Rg1 and Rg3 the gates |
-| window copy | XMwb and XMww (100 um pmos each, in series), Rwin, XMw (24 um, 3 times Mb) | powered while en_bias and en_win are both high | unpowered |
-| window stacks | XMw1a to XMw1d onto g1 and XMw3a to XMw3d onto g3, two transmission gates of 100 um each, 200 ohm in all at ss | drive the gates from vwin during the window | open, with the middle node held at vbrf by Rm1 and Rm3 (20 kohm) |
+| window copies | XMwb and XMww (100 um pmos each, in series, shared), and for each of g1 and g3 a copy of its own: Rwin1 and XMwc1 on vwin1, Rwin3 and XMwc3 on vwin3 (24 um each, 3 times Mb) | powered while en_bias and en_win are both high | unpowered |
+| window stacks | XMw1a to XMw1d from vwin1 onto g1 and XMw3a to XMw3d from vwin3 onto g3, two transmission gates of 100 um each, 200 ohm in all at ss | drive each gate from its own copy during the window | open, with the middle node held at vbrf by Rm1 and Rm3 (20 kohm) |
 
-The copy is XMb drawn three times wider at the same current density, with Rwin as Rb1 drawn three times wider. Its two supply switches drop more than XMsw, so Rwin is shortened by the difference of their on-resistances at tt, and vwin stands within 0.22 mV of vref at tt, ss, ff and both crossings on the schematic with the window open (an .op of the committed schematic with every enable and the window high). Its source resistance is 97.2 ohm at ss (1/gm of XMw from the ss gm/ID table in parallel with Rwin), against the largest of 140 ohm that the target states. The copy draws 1.17 mA during the window only, so the idd_on and idd_off rows do not see it. A reordered sequence that asserts en_rf before en_bias opens the window onto an unpowered copy, because XMwb follows en_bias.
+Each copy is XMb drawn three times wider at the same current density, with its Rwin as Rb1 drawn three times wider. The two supply switches that the copies share drop more than XMsw, so each Rwin is shortened by the difference at tt, and vwin1 and vwin3 stand within 2.0 mV of vref at tt, ss, ff and both crossings on the schematic with the window open (0.8 mV under it at tt and 2.0 mV under it at ss; an .op of the committed schematic with every enable and the window high). Each copy's source resistance is 94.9 ohm at ss (1/gm of its device from the ss gm/ID table in parallel with its Rwin), against the largest of 140 ohm that the target states. The copies draw 1.17 mA each during the window only, so the idd_on and idd_off rows do not see them.
+
+Each gate has a copy of its own so that no path joins g3 to g1 while the window is open: a shared node would close a loop around the first stage and the interstage through the two stacks. With the window open the extraction reads K of 18.8 at ff, 23.4 at tt and 30.9 at ss, and abs(Delta) 0.739 at the most, over 1 to 12 GHz (bench sp_window in sign-off), and K of 27.3 and abs(Delta) 0.733 at ff, 85 C, 1.14 V (`scripts/crossings.py`, Measured). A reordered sequence that asserts en_rf before en_bias opens the window onto an unpowered copy, because XMwb follows en_bias.
 
 While disabled, the keep-alive holds g1 and g3 within 46 mV of their enabled bias at tt, ss and ff and within 94 mV at the crossings, which the window clears, and the driver draws 0.72 uA at ss, -40 C, 1.26 V and 1.98 uA at ff, 85 C, 1.14 V, under the 5 uA of the idd_off row (an .op of the committed schematic through the bond wire at each case). While enabled, the keep-alive is cut off vbrf, and vbrf stands within 0.0004 mV of vref at tt, ss, ff and both crossings (`tests/test_bias.py`).
 
-The copy's supply switch XMww has an inverter of its own (XMyp, XMyn) whose pull-up is a 0.3 um pmos. When en_win falls, the window switches open within the fast inverter's delay and the copy stays powered for about a nanosecond more, so that the gates are not dragged toward a collapsing vwin. With one inverter for both, the gates stepped by about 7.6 mV when the window closed, in an exploratory schematic run at tt of an earlier tuning that is not committed.
+The copies' supply switch XMww has an inverter of its own (XMyp, XMyn) whose pull-up is a 0.3 um pmos. When en_win falls, the window switches open within the fast inverter's delay and the copies stay powered for about a nanosecond more, so that the gates are not dragged toward a collapsing copy. With one inverter for both, the gates stepped by about 7.6 mV when the window closed, in an exploratory schematic run at tt of an earlier tuning that is not committed.
 
 The window stacks see the whole swing of g1 and g3 while they are open-circuit. A middle node left floating was pumped to about 0.3 V by the gate-side transmission gate, which conducts at the extremes of the g3 swing (about -0.5 to 1.56 V at ff with -5 dBm), and the wake at ff with -5 dBm then carried a tail of +0.15 dB (exploratory schematic runs of an earlier tuning, `scripts/wake_orders.py` and the stress table, not committed). Rm1 and Rm3 hold each middle node at vbrf, and the same run with them read the envelope within 0.01 dB of its final value from 30 ns on.
 
@@ -25,14 +27,14 @@ The target states, and `bucsize.driver` checks, the largest time constant of eac
 
 | Node | Feed | Capacitance at ss | Time constant at ss | Largest |
 |---|---|---|---|---|
-| g1 | Rg1 and the en_rf switch, 1.2 kohm | C1, Cf and the gate-drain capacitance of M1 taken 1 + gm1/gm2 times, the gate of M1: 4.456 pF | 5.345 ns | 6 ns |
+| g1 | Rg1 and the en_rf switch, 0.7 kohm | C1, Cf and the gate-drain capacitance of M1 taken 1 + gm1/gm2 times, the gate of M1: 4.456 pF | 3.117 ns | 6 ns |
 | g2 | Rg2 and the divider, 3.83 kohm | C2 and the gate of M2: 0.891 pF | 3.415 ns | 4 ns |
 | g3 | Rg3 and the en_rf switch, 1.2 kohm | Cc3, the gate of M3 and its gate-drain capacitance: 2.655 pF | 3.185 ns | 6 ns |
 | g4 | Rg4 and the divider, 3.83 kohm | Cg4 and the gate of M4: 0.430 pF | 1.648 ns | 3 ns |
-| g1 from the window | copy and stack | as above, with the channel of each transmission gate | 1.735 ns | 2 ns |
-| g3 from the window | copy and stack | as above | 1.375 ns | 2 ns |
+| g1 from the window | its copy and stack | as above, with the channel of each transmission gate | 1.414 ns | 2 ns |
+| g3 from the window | its copy and stack | as above | 0.884 ns | 2 ns |
 
-The capacitors are taken at the MIM density of ss (1.1 times typical, cap_wcs), the gate and gate-drain capacitances from the ss gm/ID table. The window's figure is the Elmore time constant of the tree from the copy: the source resistance carries both stacks, each stack its own gate, and each transmission gate puts half its channel capacitance on either side. A step of g1 and g3 at ss on the schematic (`bucsize.bias.window_step`, the driver enabled and the window open, both gates released 30 mV under vwin) settles with 1.935 ns on g1, 11.5 % above the hand figure, which leaves out the junctions of the switches (`tests/test_bias.py`).
+The capacitors are taken at the MIM density of ss (1.1 times typical, cap_wcs), the gate and gate-drain capacitances from the ss gm/ID table. The window's figure is the Elmore time constant of the tree from a gate's own copy: the copy's source resistance carries its stack and its gate, and each transmission gate puts half its channel capacitance on either side. A step at ss on the schematic (`bucsize.bias.window_step`, the driver enabled and the window open, each gate released 30 mV under its copy) settles with 1.50 ns on g1, 6 % above the hand figure, and with 1.19 ns on g3, 35 % above it (`tests/test_bias.py`, which holds 20 %; g3 is listed as miss:window:g3_step_hand). An .ac of g3 with the window open reads 264 ohm and 3.09 pF at 100 MHz (0.82 ns), near the hand figure; in the step the held operating point also pulls the copy's node 10 mV down, and it returns with the gate. The hand figure leaves out the junctions of the switches.
 
 C1 and Cc3 are no longer at the upper bound of the tuning search. The search runs against these limits, so C1 (3.32 pF) stops at the window's limit on g1 and Cc3 (2.16 pF) is about ten times the gate capacitance of M3.
 
@@ -103,24 +105,26 @@ The wake from cold starts from vdd at 0 V. vdd rises linearly to the corner's su
 
 ## Measured
 
-Sign-off run of the extraction (`signoff run signoff/uwb_driver.toml` on the tree that draws L3 and L4 within GFil.i and Rg1 at 0.5 kohm, the branch wake-window before its merge), tt, ss and ff:
+Sign-off run of the extraction (`signoff run signoff/uwb_driver.toml` on the tree with a copy for each window gate, the branch fix-28 before its merge), tt, ss and ff:
 
 | Corner | t_wake at -20 dBm | Tail | t_wake at -5 dBm | Tail | t_wake from cold | Tail | vds_peak_v | vgs_peak_v | vgd_peak_v |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 13.48 ns | +0.027 dB | 12.98 ns | +0.006 dB | 13.48 ns | +0.027 dB | 1.3248 V (XMwn) | 1.2738 V (XMwn) | 1.2801 V (XM2) |
-| ss | 13.48 ns | +0.055 dB | 13.48 ns | -0.052 dB | 13.48 ns | +0.069 dB | 1.2602 V (XMwn) | 1.1894 V (XMwn) | 1.2152 V (XM2) |
-| ff | 13.48 ns | +0.009 dB | 12.98 ns | +0.019 dB | 13.48 ns | +0.009 dB | 1.4313 V (XM2) | 1.3520 V (XMwn) | 1.3484 V (XM2) |
+| tt | 13.48 ns | +0.039 dB | 12.98 ns | +0.016 dB | 13.48 ns | +0.039 dB | 1.3201 V (XMwn) | 1.2720 V (XMwn) | 1.2802 V (XM2) |
+| ss | 13.48 ns | +0.043 dB | 13.48 ns | -0.065 dB | 13.48 ns | +0.050 dB | 1.2563 V (XMwn) | 1.1870 V (XMwn) | 1.2152 V (XM2) |
+| ff | 13.48 ns | -0.014 dB | 12.98 ns | +0.011 dB | 13.48 ns | -0.014 dB | 1.4310 V (XM2) | 1.3518 V (XMwn) | 1.3484 V (XM2) |
 
-Every run settles, and the final-value runs drifted by at most 0.005 dB. t_wake is 13.48 ns at ss against the design target of 14 ns and the row's 20 ns. Over the 30 mismatch samples at tt every run settles, t_wake reads 12.98 to 13.98 ns, the largest tail is 0.054 dB and the largest final-value drift 0.003 dB, and vds_peak_v reads 1.3238 to 1.3257 V. The window closes 12 ns after EN at the worst clock phase (en_rf at 6 ns and three periods), and the envelope comes within 1 dB within the following one or two carrier periods, so t_wake follows the window's length. The peak drain-source voltage at ff falls on XM2 after EN falls (50.17 ns), when the cascode gates are released while the stage still carries the carrier, and at tt and ss on the window inverter's nmos XMwn while en_win is high.
+Every run settles, and the final-value runs drifted by at most 0.004 dB. t_wake is 13.48 ns at ss against the design target of 14 ns and the row's 20 ns. Over the 30 mismatch samples at tt every run settles, t_wake reads 12.98 to 13.98 ns, the largest tail is 0.062 dB and the largest final-value drift 0.001 dB, and vds_peak_v reads 1.3186 to 1.3214 V. The window closes 12 ns after EN at the worst clock phase (en_rf at 6 ns and three periods), and the envelope comes within 1 dB within the following one or two carrier periods, so t_wake follows the window's length. The peak drain-source voltage at ff falls on XM2 after EN falls (50.17 ns), when the cascode gates are released while the stage still carries the carrier, and at tt and ss on the window inverter's nmos XMwn while en_win is high.
 
-The wake bench at the two crossings on the same extraction, by `python3 scripts/crossings.py --work DIR`:
+The wake bench at the two crossings on the same extraction, by `python3 scripts/crossings.py --work DIR`, which also runs the sp_window deck there:
 
 | Crossing | t_wake at -20 dBm | Tail | t_wake at -5 dBm | Tail | t_wake from cold | Tail | vds_peak_v |
 |---|---|---|---|---|---|---|---|
-| ff 85 C 1.14 V | 13.480 ns | +0.008 dB | 12.480 ns | +0.001 dB | 13.480 ns | +0.008 dB | 1.2624 V (XMwn) |
-| ss -40 C 1.26 V | 14.480 ns | +0.035 dB | 13.980 ns | -0.019 dB | 14.730 ns | +0.028 dB | 1.3947 V (XMwn) |
+| ff 85 C 1.14 V | 12.980 ns | +0.007 dB | 12.980 ns | +0.001 dB | 12.980 ns | +0.007 dB | 1.2578 V (XMwn) |
+| ss -40 C 1.26 V | 13.980 ns | +0.041 dB | 13.980 ns | +0.025 dB | 13.980 ns | +0.042 dB | 1.3913 V (XMwn) |
 
-Before Rg1 was cut from 1 to 0.5 kohm, the wake at ss with -5 dBm did not settle on the extraction (tail -0.113 dB): the swing shifts the bias that g1 takes under drive by some 30 mV from vwin, and g1 returned to it with a time constant near 7.5 ns after the window closed (runs of `python3 -m bucsize.wake` on an earlier extraction of this tree, not committed).
+With the window open, K reads 27.3 and abs(Delta) 0.733 at ff, 85 C, 1.14 V, and 18.3 and 0.693 at ss, -40 C, 1.26 V, over 1 to 12 GHz.
+
+Before Rg1 was cut from 1 to 0.5 kohm, the wake at ss with -5 dBm did not settle on the extraction (tail -0.113 dB): the swing shifts the bias that g1 takes under drive by some 30 mV from the copy's voltage, and g1 returned to it with a time constant near 7.5 ns after the window closed (runs of `python3 -m bucsize.wake` on an earlier extraction of this tree, not committed).
 
 ## Enable order
 
@@ -129,32 +133,32 @@ Both orders through the wake bench, in order (en_bias first) and reordered (en_r
 | Case | Order | t_wake at -20 dBm (ns) | t_wake at -5 dBm (ns) |
 |---|---|---|---|
 | tt | en_bias first | 12.73 | 12.48 |
-| tt | en_rf first | unsettled (-0.11 dB) | 11.48 |
+| tt | en_rf first | 13.73 | 11.48 |
 | ss | en_bias first | 12.73 | 12.48 |
-| ss | en_rf first | unsettled (-0.51 dB) | unsettled (-0.15 dB) |
+| ss | en_rf first | unsettled (-0.26 dB) | 12.98 |
 | ff | en_bias first | 12.73 | 12.48 |
-| ff | en_rf first | 11.98 | 10.48 |
+| ff | en_rf first | 10.98 | 10.48 |
 | ff 85 C 1.14 V | en_bias first | 12.73 | 12.48 |
-| ff 85 C 1.14 V | en_rf first | 12.73 | 10.98 |
+| ff 85 C 1.14 V | en_rf first | 11.48 | 10.73 |
 | ss -40 C 1.26 V | en_bias first | 13.23 | 12.73 |
-| ss -40 C 1.26 V | en_rf first | unsettled (-0.40 dB) | unsettled (-0.12 dB) |
+| ss -40 C 1.26 V | en_rf first | unsettled (-0.13 dB) | 11.98 |
 
 On the extraction of the same sign-off run (`--netlist build/pex/uwb_driver.spice`):
 
 | Case | Order | t_wake at -20 dBm (ns) | t_wake at -5 dBm (ns) |
 |---|---|---|---|
 | tt | en_bias first | 13.48 | 12.98 |
-| tt | en_rf first | 16.48 | 13.23 |
+| tt | en_rf first | 14.73 | 12.48 |
 | ss | en_bias first | 13.48 | 13.48 |
-| ss | en_rf first | unsettled (-0.42 dB) | unsettled (-0.15 dB) |
+| ss | en_rf first | unsettled (-0.38 dB) | unsettled (-0.14 dB) |
 | ff | en_bias first | 13.48 | 12.98 |
-| ff | en_rf first | 12.73 | 11.48 |
-| ff 85 C 1.14 V | en_bias first | 13.48 | 12.48 |
-| ff 85 C 1.14 V | en_rf first | 13.48 | 11.98 |
-| ss -40 C 1.26 V | en_bias first | 14.48 | 13.98 |
-| ss -40 C 1.26 V | en_rf first | unsettled (-0.33 dB) | unsettled (-0.11 dB) |
+| ff | en_rf first | 11.98 | 11.23 |
+| ff 85 C 1.14 V | en_bias first | 12.98 | 12.98 |
+| ff 85 C 1.14 V | en_rf first | 12.48 | 11.73 |
+| ss -40 C 1.26 V | en_bias first | 13.98 | 13.98 |
+| ss -40 C 1.26 V | en_rf first | unsettled (-0.22 dB) | 13.73 |
 
-With the window fired from the en_rf edge, the reordered sequence drives the gates onto the unpowered copy, and they must then return through Rg1 and Rg3 once the reference is on. Rg1 and Rg3 are now small enough that they return within the row at tt, ff and the hot crossing, so the fault fails t_wake only at ss and the cold crossing, where the reordered runs do not settle. Sign-off's faults check runs the patched copy at tt, ss and ff and sees t_wake fail, so the fault is caught, and the corners where it is not are listed as `miss:wake:reorder_not_caught`. The design was not slowed to catch it.
+With the window fired from the en_rf edge, the reordered sequence drives the gates onto the unpowered copies, and they must then return through Rg1 and Rg3 once the reference is on. Rg1 and Rg3 are now small enough that they return within the row at tt, ff and the hot crossing, so on the extraction the fault fails t_wake only at ss, where the reordered runs do not settle at either level, and at -20 dBm at the cold crossing. Sign-off's faults check runs the patched copy at tt, ss and ff and sees t_wake fail, so the fault is caught, and the corners where it is not are listed as `miss:wake:reorder_not_caught`. The design was not slowed to catch it.
 
 ## Tests
 
