@@ -21,9 +21,14 @@ op
 let idd_on_ma = -1e3 * i(vsupply)
 print idd_on_ma
 
-* driver disabled
+* bias alone, the state between en_bias and en_casc: the cascode gates are held at vss and the stages are off
 alter vrf dc = 0
 alter vcasc dc = 0
+op
+let idd_held_ma = -1e3 * i(vsupply)
+print idd_held_ma
+
+* driver disabled
 alter vbias dc = 0
 op
 let idd_off_ua = -1e6 * i(vsupply)

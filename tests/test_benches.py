@@ -27,7 +27,7 @@ GRID = np.linspace(1e9, 12e9, 1101)
 AT_4G = 300
 BAND = slice(210, 381)
 SP_FIGURES = ("s21_4g_db", "s21_min_db", "s11_max_db", "s22_max_db", "k_min", "delta_max", "gd_var_ps")
-SUPPLY_FIGURES = ("idd_on_ma", "idd_off_ua")
+SUPPLY_FIGURES = ("idd_on_ma", "idd_held_ma", "idd_off_ua")
 SETTLE_FIGURES = ("vdd_pp_mv", "rf_out_pp_mv")
 WINDOW_FIGURES = ("s21_4g_db", "k_min", "delta_max")
 FIGURES = {"sp.sp": SP_FIGURES, "sp_window.sp": WINDOW_FIGURES, "supply.sp": SUPPLY_FIGURES, "settle.sp": SETTLE_FIGURES}
@@ -503,7 +503,8 @@ def supply_by_hand(vdd):
     _, resistance = bond_wire()
     leak, drop = 238e3, 1 + resistance / 238e3
     on = (vdd * (1e-3 + 2e-3 + 9.6e-3) + vdd / leak) / drop
-    return {"idd_on_ma": 1e3 * on, "idd_off_ua": 1e6 * vdd / leak / drop}
+    held = (vdd * 1e-3 + vdd / leak) / drop
+    return {"idd_on_ma": 1e3 * on, "idd_held_ma": 1e3 * held, "idd_off_ua": 1e6 * vdd / leak / drop}
 
 
 @pytest.mark.parametrize("vdd", [1.2, 1.14])
@@ -515,13 +516,16 @@ def test_supply_against_hand_values(vdd):
 def test_supply_through_a_kit_switch():
     measured = measure("supply.sp", "bench_supply_switch.spice")
     assert measured["idd_on_ma"] == pytest.approx(1.2 / 1.2e3 * 1e3, rel=0.02)
+    assert measured["idd_held_ma"] == pytest.approx(1.2 / 1.2e6 * 1e3, rel=0.01)
     assert measured["idd_off_ua"] == pytest.approx(1.2 / 1.2e6 * 1e6, rel=0.01)
 
 
 # limits
 
 def row(name):
-    return next(entry for entry in LIMITS["spec"] if entry["name"] == name)
+    """A row of the specification or one of the project's own, in signoff/uwb_driver.toml."""
+    own = tomllib.loads((ROOT / "signoff/uwb_driver.toml").read_text()).get("spec", [])
+    return next(entry for entry in LIMITS["spec"] + own if entry["name"] == name)
 
 
 @pytest.mark.parametrize("name, case", [
@@ -535,6 +539,7 @@ def row(name):
     ("delta_max_window", "series_rl"),
     ("gd_var", "series_rlc_4g"),
     ("idd_on", None),
+    ("idd_casc_held", None),
     ("idd_off", None),
 ])
 def test_just_past_each_limit(name, case):
