@@ -5,7 +5,8 @@ The benches are plain ngspice decks in `benches/`. The wake deck is run by a com
 | Bench | Analysis | Enables | Figures |
 |---|---|---|---|
 | sp | .sp from 1 to 12 GHz in 10 MHz steps, 50 ohm ports | held at vdd | s21_4g_db, s21_min_db, s11_max_db, s22_max_db, k_min, delta_max, gd_var_ps |
-| supply | .op enabled, then .op with every enable low | held at vdd, then low | idd_on_ma, idd_off_ua |
+| sp_window | the sp bench's sweep and ports with en_win held at vdd, the state of the three clock periods after en_rf rises at every wake | held at vdd, en_win too | s21_4g_db, k_min, delta_max |
+| supply | .op enabled, .op with en_bias alone high, then .op with every enable low | held at vdd, then en_bias alone, then low | idd_on_ma, idd_held_ma, idd_off_ua |
 | settle | .tran to 60 ns without a carrier, from the disabled operating point | stepped in the controller's order | vdd_pp_mv, rf_out_pp_mv |
 | wake | six .tran runs a point with a 4.0 GHz carrier at -20 and -5 dBm, run by `python3 -m bucsize.wake` | from the XSPICE sequencer | t_wake_ns, vds_peak_v, vgs_peak_v, vgd_peak_v, final_dbv, tail_db |
 
