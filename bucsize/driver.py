@@ -195,12 +195,29 @@ def gate_resistance(corner_name, voltage, width=UNIT_GATE, stack=1, kinds="np"):
     return figures["switch_ohm"]
 
 
-def gate_for(resistance, corner_name, voltage, stack=1):
-    """nmos and pmos width of each transmission gate of a stack that passes voltage with at most resistance."""
-    unit = gate_resistance(corner_name, voltage, UNIT_GATE, stack)
+def gate_for(resistance, corner_name, voltage, stack=1, kinds="np"):
+    """Width of each switch of a stack that passes voltage with at most resistance: transmission gates of equal
+    nmos and pmos, or with kinds "n" nmos alone, gate at vdd."""
+    unit = gate_resistance(corner_name, voltage, UNIT_GATE, stack, kinds)
     width = math.ceil(UNIT_GATE * unit / classe.positive("switch resistance", resistance) / 2e-6 - 1e-9) * 2e-6
     device = mos(width, 0.13e-6, 2e-6)
-    device["resistance"] = gate_resistance(corner_name, voltage, device["width"], stack)
+    device["resistance"] = gate_resistance(corner_name, voltage, device["width"], stack, kinds)
+    return device
+
+
+def held_pulldown(held, corner_name, rd1, rd2):
+    """The two nmos in series that hold vcasc at most held against Rd1 from vsw while en_casc is low, at a corner.
+
+    vsw is taken at the corner's vdd, above what XMsw leaves it, and Rd2 in parallel with the stack.
+    """
+    vsw = classe.corners()[corner_name]["vdd"]
+    if not 0 < held < vsw:
+        raise classe.TargetError(f"bias.casc_held {held!r} V must lie between 0 and vdd {vsw:g} V")
+    parallel = rd1 * held / (vsw - held)
+    if parallel >= rd2:
+        raise classe.TargetError(f"bias.casc_held {held:g} V is held by the divider alone")
+    device = gate_for(1 / (1 / parallel - 1 / rd2), corner_name, held, stack=2, kinds="n")
+    device["held"] = vsw * (1 / (1 / device["resistance"] + 1 / rd2)) / (rd1 + 1 / (1 / device["resistance"] + 1 / rd2))
     return device
 
 
@@ -322,6 +339,10 @@ class Driver:
                          f"w {part['width'] * 1e6:.2f} um, ng {part['fingers']}, at ss"))
         part = values["copy_switch"]
         rows.append(("copy switches", f"{part['width'] * 1e6:.2f} um", f"two sg13_lv_pmos in series, ng {part['fingers']}"))
+        part = values["casc_pulldown"]
+        rows.append(("Mcu, Mcl", f"{part['resistance']:.1f} ohm",
+                     f"two sg13_lv_nmos in series w {part['width'] * 1e6:.2f} um, ng {part['fingers']}, at ss, "
+                     f"vcasc held at {part['held'] * 1e3:.1f} mV"))
         width = max(len(row[0]) for row in rows)
         lines = [f"uwb_driver, reference at {self.vref:.3f} V at tt"]
         lines += [f"{name:<{width}}  {value:>12}  {detail}" for name, value, detail in rows]
@@ -411,6 +432,13 @@ def size_driver(target_path, tuning=None, stage=None):
         values[name] = classe.cmim_side(tuned[name])
     for name in ("l1", "l3", "l4", "l6"):
         values[name] = spiral.synthesize(tuned[name], classe.positive("spiral width", 8.0), 2.1).geometry
+
+    # the cascode pull-down, which holds vcasc near vss while en_casc is low, sized at ss
+    values["casc_pulldown"] = held_pulldown(_value(bias, "bias", "casc_held"), SLOW, values["rd1"]["resistance"],
+                                            values["rd2"]["resistance"])
+    # its gate rises through a 0.15 by 2 um pmos, over some 5 ns at ff on the extraction, longer than a quarter
+    # period of L4 with the capacitance on d2, so that M2's current falls without kicking d2 when en_casc falls
+    values["casc_inverter"] = {"pmos": 0.15e-6, "length": 2e-6, "nmos": 0.5e-6}
 
     # switches that pass vref, sized at ss
     window, largest = (_table(target, name, path) for name in ("window", "time_constant"))

@@ -202,3 +202,8 @@ The findings below came from a reading of the whole driver as it landed (sizing,
      - high
      - A copy for each gate.
      - Bench sp_window in sign-off (k_min_window, delta_max_window).
+   * - V7
+     - With en_bias alone the 1 um cascode pull-down held vcasc at 0.68 V, so the stages drew about 7 mA before en_casc.
+     - medium
+     - The stack is sized at ss: 14 um each.
+     - Row idd_casc_held of the supply bench.

@@ -230,3 +230,37 @@ def test_garbled_switch_resistance_fails(resistance):
 def test_density_outside_the_table_fails(density):
     with pytest.raises(classe.TargetError, match="outside the tt gm/ID table"):
         driver.operating_row(density)
+
+
+# cascode pull-down, sized at ss to hold vcasc while en_casc is low
+
+def test_pulldown_holds_vcasc_and_one_finger_less_does_not():
+    found = driver.held_pulldown(0.08, "ss", 2e3, 22e3)
+    vsw = classe.corners()["ss"]["vdd"]
+    # Rd1 against the stack in parallel with Rd2: R <= 1 / ((vsw - v) / (Rd1 v) - 1 / Rd2)
+    largest = 1 / ((vsw - 0.08) / (2e3 * 0.08) - 1 / 22e3)
+    assert found["resistance"] <= largest and found["held"] <= 0.08
+    assert driver.gate_resistance("ss", 0.08, found["width"] - 2e-6, stack=2, kinds="n") > largest
+
+
+def test_nmos_stack_against_two_in_series():
+    one = driver.gate_resistance("ss", 0.05, 10e-6, kinds="n")
+    assert driver.gate_resistance("ss", 0.05, 10e-6, stack=2, kinds="n") == pytest.approx(2 * one, rel=0.05)
+
+
+@pytest.mark.parametrize("held, message", [(0.0, "between 0 and vdd"), (-0.05, "between 0 and vdd"),
+                                           (1.2, "between 0 and vdd"), (float("nan"), "between 0 and vdd"),
+                                           (1.1, "divider alone")])
+def test_garbled_or_unreachable_hold_fails(held, message):
+    with pytest.raises(classe.TargetError, match=message):
+        driver.held_pulldown(held, "ss", 2e3, 22e3)
+
+
+def test_held_vcasc_against_the_hand_figure(sized):
+    # bias alone at ss: the table's figure takes vsw at vdd and is a bound; the simulated vcasc lies under it
+    corner = bias.case("ss")
+    deck = "\n".join(["bias alone", classe.stage_header(corner), NETLIST, bias.supply_lines(corner, (1, 0, 0)),
+                      ".control", "op", "let vcasc = v(xdut.vcasc)", "print vcasc", ".endc", ".end", ""])
+    simulated = ngspice.run(deck)["vcasc"]
+    hand = sized.values["casc_pulldown"]["held"]
+    assert 0.6 * hand < simulated <= hand

@@ -82,6 +82,14 @@ def test_mirror_devices_at_the_current_density_of_m3():
         assert width(devices[copy]) == pytest.approx(3 * 8e-6, rel=1e-9) and devices[copy].values["ng"] == "12"
 
 
+def test_cascode_pulldown_is_a_stack_of_two_equal_devices():
+    devices = instances()
+    upper, lower = devices["XMcu"], devices["XMcl"]
+    assert upper.nodes[2] == lower.nodes[0] == "ncasc" and upper.nodes[1] == "vdd" and lower.nodes[1] == "enc_b"
+    # 14 um at ss holds vcasc under 80 mV against Rd1 (tests/test_bias.py holds the sizing)
+    assert width(upper) == width(lower) == pytest.approx(14e-6, rel=1e-9) and upper.values["ng"] == lower.values["ng"] == "7"
+
+
 def test_bias_resistors_against_hand_values():
     table = (ngspice.ROOT / "cells/uwb_driver.table").read_text()
     vref = float(table.split("reference at ")[1].split()[0])

@@ -17,13 +17,13 @@
 
 M1 is the common-source input device, matched by C1, L1 and the shunt feedback Rf, Cf from d1 to g1. Its drain current flows through the choke L3 into the source of M2, whose source s2 is bypassed by C3, and C2 couples d1 to the gate of M2, so M1 and M2 form two common-source stages on one current. M2 drives L4 to vdd. The interstage is the series L6, the shunt C6 and the series Cc3 to g3, and Cc3 blocks the DC path from vdd through L4 and L6 to the gate of M3. The main stage is the stage of the main stage notes (M3, M4, Cg4, Rg4, Lp, Cp, Ls, Cs), sized by `bucsize.classe` from `design/pa_stage.toml`. Two 2 pF capacitors decouple vdd at the feeds of L4 and Lp.
 
-The PMOS switch XMsw feeds the node vsw while en_bias is high. Rb1 runs from vsw into the diode-connected Mb (the main reference vref), and the divider Rd1, Rd2 sets the cascode gate voltage vcasc, from which Rg2 biases M2 and Rg4 biases M4. While en_bias is low, XMref pulls vref to vss and vsw falls with it. While en_casc is low, a stack of two NMOS (the upper gate at vdd) pulls vcasc to vss. en_rf joins vref to vbrf, the node of Rg1 and Rg3, through a transmission gate. The keep-alive Rka (rhigh) and the replica XMka hold vbrf, and with it g1 and g3, near bias while the driver is disabled, through a transmission gate that en_rf opens. While en_win is high, a copy of Mb three times wider for each of g1 and g3 drives its gate through a stack of two transmission gates (the wake notes, Bias network).
+The PMOS switch XMsw feeds the node vsw while en_bias is high. Rb1 runs from vsw into the diode-connected Mb (the main reference vref), and the divider Rd1, Rd2 sets the cascode gate voltage vcasc, from which Rg2 biases M2 and Rg4 biases M4. While en_bias is low, XMref pulls vref to vss and vsw falls with it. While en_casc is low, a stack of two NMOS (the upper gate at vdd, XMcu and XMcl) pulls vcasc to vss, so that M2 and M4 are off and the driver draws the reference and the divider alone. en_rf joins vref to vbrf, the node of Rg1 and Rg3, through a transmission gate. The keep-alive Rka (rhigh) and the replica XMka hold vbrf, and with it g1 and g3, near bias while the driver is disabled, through a transmission gate that en_rf opens. While en_win is high, a copy of Mb three times wider for each of g1 and g3 drives its gate through a stack of two transmission gates (the wake notes, Bias network).
 
 ## Method
 
 1. The main stage is sized first, and its bias voltage of M3 at tt is the reference voltage vref.
 2. M1 and Mb take the current density of M3 (`current.first` and `current.reference`), so one reference voltage biases M1 and M3 as mirrors of Mb. Mb takes whole fingers of M3's own 2 um finger (4 fingers, 0.39 mA), because a narrower finger moves the diode voltage by several millivolts. M2 takes its width from the gm/ID table at tt for the current of M1 at `devices.m2_gm_over_id`.
-3. Rb1 is (vdd - vref) / Iref. Rd1 and Rd2 carry `current.divider` and put vcasc at `bias.vcasc`. Rka is (vdd - vref) / `current.keep_alive`. The keep-alive device is 0.15 um wide, and its length (`devices.keep_alive_length`) was set by simulation, because so narrow a device draws 5.5 uA at 0.7 V with l = 0.95 um, far more than W/L scaling from M3 predicts. The switches that pass vref are sized at ss from the on-resistance of a 10 um transmission gate simulated there, and the window copies, Rwin1, Rwin3 and the time-constant limits follow the `[window]` and `[time_constant]` tables (the wake notes, Bias network).
+3. Rb1 is (vdd - vref) / Iref. Rd1 and Rd2 carry `current.divider` and put vcasc at `bias.vcasc`. Rka is (vdd - vref) / `current.keep_alive`. The keep-alive device is 0.15 um wide, and its length (`devices.keep_alive_length`) was set by simulation, because so narrow a device draws 5.5 uA at 0.7 V with l = 0.95 um, far more than W/L scaling from M3 predicts. The switches that pass vref are sized at ss from the on-resistance of a 10 um transmission gate simulated there, and the cascode pull-down from that of a stack of two 10 um nmos, so that Rd1 from vsw (taken at vdd) leaves vcasc at most `bias.casc_held` (80 mV), and the window copies, Rwin1, Rwin3 and the time-constant limits follow the `[window]` and `[time_constant]` tables (the wake notes, Bias network).
 4. C1, L1, Rf, Cf, L3, C2, C3, L4, L6, C6 and Cc3 are the tuning of the target. `python3 -m bucsize.stagger` finds it by a Nelder-Mead search, for a fixed count of evaluations, on the logarithms of these values. Each evaluation sizes the netlist and runs an .sp analysis from 1 to 12 GHz at tt, ss and ff with vdd through the bond wire, and the search keeps the tuning with the greatest least margin, where every sp row is held 1 dB inside its limit (10 times the margin of K and |Delta|) and S21 over the band within 2 dB of S21 at 4.0 GHz. A tuning that breaks a time-constant limit is refused by the sizing and counts as the worst margin. The search adds the `[wiring]` capacitances of the target to the RF nets, half of what the extraction of commit 2f35cec put between each net and ground, the share that brought the old schematic's S21 at 4.0 GHz to within 0.7 dB of that extraction's at every corner. The committed tuning came from `python3 -m bucsize.stagger --evaluations 300` with `current.first` at 4.5 mA (least margin 1.280 dB; 4.0 mA reached 0.056 dB), and the window stacks were then widened from 300 to 200 ohm at ss, which moved the least margin to 0.953 dB.
 5. Spirals are synthesised with `bucsize.spiral`, capacitors are square cap_cmim plates and resistors unbent rppd (rhigh for Rka), as in the main stage.
 
@@ -115,6 +115,7 @@ Rm1, Rm3          20.0 kohm  rhigh w 0.50 um, l 6.66 um
 en_rf switch      199.6 ohm  one transmission gate of sg13_lv_nmos and sg13_lv_pmos w 50.00 um, ng 25, at ss
 window stack      199.6 ohm  two transmission gates of sg13_lv_nmos and sg13_lv_pmos w 100.00 um, ng 50, at ss
 copy switches     100.00 um  two sg13_lv_pmos in series, ng 50
+Mcu, Mcl          140.0 ohm  two sg13_lv_nmos in series w 14.00 um, ng 7, at ss, vcasc held at 74.1 mV
 bias nodes at ss (gate resistor and feed, capacitance on the gate, time constant):
   g1   0.700 kohm   4.456 pF   3.117 ns
   g2   3.833 kohm   0.891 pF   3.415 ns
@@ -125,25 +126,28 @@ window: 3 periods of 2 ns, a copy a gate of 1.17 mA with 94.9 ohm at ss, time co
 
 ## Results
 
-`signoff run signoff/uwb_driver.toml` on the extraction of the tree that adds the wake window, with L3 and L4 within GFil.i and Rg1 at 0.5 kohm (the branch wake-window before its merge). Every bench feeds vdd through the bond wire. The schematic columns of the earlier design were not run again for this tuning.
+`signoff run signoff/uwb_driver.toml` on the extraction of the tree with a copy for each window gate and the sized cascode pull-down (the branch fix-29 before its merge). Every bench feeds vdd through the bond wire. The schematic columns of the earlier design were not run again for this tuning.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | s21_4g | at least 12 dB | 18.62 dB | 13.51 dB | 22.99 dB |
 | s21_band | at least 10 dB | 18.44 dB | 13.27 dB | 22.85 dB |
-| s11_band | at most -10 dB | -14.41 dB | -12.98 dB | -13.30 dB |
-| k_min | at least 1.001 | 5.45 | 14.25 | 2.07 |
-| delta_max | at most 0.999 | 0.726 | 0.701 | 0.838 |
+| s11_band | at most -10 dB | -14.42 dB | -12.98 dB | -13.29 dB |
+| k_min | at least 1.001 | 5.46 | 14.29 | 2.08 |
+| delta_max | at most 0.999 | 0.726 | 0.701 | 0.839 |
+| k_min_window | at least 1.001 | 23.47 | 30.99 | 18.82 |
+| delta_max_window | at most 0.999 | 0.705 | 0.673 | 0.739 |
 | idd_on at 1.2 V | at most 15 mA | 10.47 mA | 8.93 mA | 12.32 mA |
+| idd_casc_held (project's row) | at most 1.2 mA | 0.875 mA | 0.710 mA | 1.077 mA |
 | idd_off | at most 5 uA | 0.94 uA | 0.70 uA | 1.28 uA |
-| vdd_settle | at most 20 mV | 0.002 mV | 0.003 mV | 0.001 mV |
-| rf_out_settle | at most 10 mV | 0.0001 mV | 0.0002 mV | 0.0001 mV |
-| s22_band (stretch) | at most -10 dB | -2.68 dB | -2.89 dB | -2.56 dB |
+| vdd_settle | at most 20 mV | 0.001 mV | 0.002 mV | 0.002 mV |
+| rf_out_settle | at most 10 mV | 0.0002 mV | 0.0003 mV | 0.0002 mV |
+| s22_band (stretch) | at most -10 dB | -2.67 dB | -2.88 dB | -2.55 dB |
 | gd_var (stretch) | at most 42 ps | 43.2 ps | 41.0 ps | 44.6 ps |
 
 The least margin stands on S21 at ss (1.51 dB). The sp bench of the tuning search with the wiring estimate read 13.77 dB there, so the estimate took 0.26 dB more than the layout does. The tuning raised the gain at ff by about 3.8 dB against the design before the window (19.21 dB on its extraction), because the search holds only the lower bars and the current of the first stage grew from 4.0 to 4.5 mA, and K at ff fell from 4.44 to 2.07.
 
-Over the 30 mismatch samples at tt (the same run) the rows hold: s21_4g 17.96 to 19.25 dB, s11_band -14.59 to -14.25 dB, k_min 5.26 at the least, delta_max 0.727 at the most, idd_on 9.89 to 10.96 mA and idd_off 0.92 to 0.95 uA.
+Over the 30 mismatch samples at tt (the same run) the rows hold: s21_4g 18.03 to 19.22 dB, s11_band -14.61 to -14.27 dB, k_min 5.22 at the least, delta_max 0.729 at the most, idd_on 9.76 to 11.11 mA and idd_off 0.91 to 0.95 uA.
 
 At ss and 1.14 V the drain of M1 sits at 0.332 V, under the 0.35 V of the headroom budget, while the gate of M2 stays 0.14 V under vdd (an .op of the committed schematic through the bond wire).
 

@@ -7,6 +7,7 @@ The driver is enabled in three steps by a sequencer outside the block. en_bias t
 | Part | Devices | Enabled | Disabled |
 |---|---|---|---|
 | main reference | XMsw, Rb1, XMb (8 um, 4 fingers of M3's 2 um, 0.39 mA at tt) | vref at 0.686 V at tt | XMref pulls vref to vss |
+| cascode pull-down | XMcu and XMcl in series, 14 um each, 140 ohm at ss; XMcl's gate enc_b from an inverter whose pull-up is a 0.15 by 2 um pmos | open while en_casc is high | holds vcasc near vss while en_casc is low |
 | en_rf switch | XMr1 and XMr2, one transmission gate of 50 um each, 200 ohm at ss | joins vref to vbrf | open |
 | gate resistors | Rg1 (0.5 kohm) and Rg3 (1 kohm) | bias g1 and g3 from vbrf | |
 | keep-alive | Rka (495 kohm), XMka (0.15 by 7 um), transmission gate XMk1, XMk2 | cut off vbrf | holds vbrf, and through Rg1 and Rg3 the gates |
@@ -16,6 +17,10 @@ The driver is enabled in three steps by a sequencer outside the block. en_bias t
 Each copy is XMb drawn three times wider at the same current density, with its Rwin as Rb1 drawn three times wider. The two supply switches that the copies share drop more than XMsw, so each Rwin is shortened by the difference at tt, and vwin1 and vwin3 stand within 2.0 mV of vref at tt, ss, ff and both crossings on the schematic with the window open (0.8 mV under it at tt and 2.0 mV under it at ss; an .op of the committed schematic with every enable and the window high). Each copy's source resistance is 94.9 ohm at ss (1/gm of its device from the ss gm/ID table in parallel with its Rwin), against the largest of 140 ohm that the target states. The copies draw 1.17 mA each during the window only, so the idd_on and idd_off rows do not see them.
 
 Each gate has a copy of its own so that no path joins g3 to g1 while the window is open: a shared node would close a loop around the first stage and the interstage through the two stacks. With the window open the extraction reads K of 18.8 at ff, 23.4 at tt and 30.9 at ss, and abs(Delta) 0.739 at the most, over 1 to 12 GHz (bench sp_window in sign-off), and K of 27.3 and abs(Delta) 0.733 at ff, 85 C, 1.14 V (`scripts/crossings.py`, Measured). A reordered sequence that asserts en_rf before en_bias opens the window onto an unpowered copy, because XMwb follows en_bias.
+
+Between en_bias and en_casc the cascode pull-down holds vcasc at 45 to 63 mV at tt, ss, ff and both crossings on the schematic, so that M2 and M4 are off, and the driver draws the reference and the divider alone: 0.71 to 1.08 mA (an .op of the committed schematic through the bond wire with en_bias high and the other enables low at each case), and 0.875, 0.710 and 1.077 mA at tt, ss and ff on the extraction (row idd_casc_held of the supply bench, at most 1.2 mA).
+
+When en_casc falls the pull-down engages slowly, because the pull-up of enc_b is weak: on the extraction at ff with -5 dBm (the disable of the wake bench in the sign-off run below), enc_b climbs to 0.62 V within 7 ns of the en_casc edge and vcasc falls from 90 to 10 % in 3.3 ns, starting 2.6 ns after the edge, so that M2's current falls without kicking d2 through L4. XM2 then peaks at 1.4554 V drain-source at 52.43 ns, after en_bias falls. In a run of the same extraction with the inverter's pull-up at 1 um, as for the other enables, vcasc fell in 0.37 ns and XM2 peaked at 1.5921 V 0.68 ns after en_casc fell, over the 1.5 V of vds_wake (sign-off run of the branch fix-29 before the pull-up was made weak).
 
 While disabled, the keep-alive holds g1 and g3 within 46 mV of their enabled bias at tt, ss and ff and within 94 mV at the crossings, which the window clears, and the driver draws 0.72 uA at ss, -40 C, 1.26 V and 1.98 uA at ff, 85 C, 1.14 V, under the 5 uA of the idd_off row (an .op of the committed schematic through the bond wire at each case). While enabled, the keep-alive is cut off vbrf, and vbrf stands within 0.0004 mV of vref at tt, ss, ff and both crossings (`tests/test_bias.py`).
 
@@ -105,22 +110,22 @@ The wake from cold starts from vdd at 0 V. vdd rises linearly to the corner's su
 
 ## Measured
 
-Sign-off run of the extraction (`signoff run signoff/uwb_driver.toml` on the tree with a copy for each window gate, the branch fix-28 before its merge), tt, ss and ff:
+Sign-off run of the extraction (`signoff run signoff/uwb_driver.toml` on the tree with the sized cascode pull-down, the branch fix-29 before its merge), tt, ss and ff:
 
 | Corner | t_wake at -20 dBm | Tail | t_wake at -5 dBm | Tail | t_wake from cold | Tail | vds_peak_v | vgs_peak_v | vgd_peak_v |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 13.48 ns | +0.039 dB | 12.98 ns | +0.016 dB | 13.48 ns | +0.039 dB | 1.3201 V (XMwn) | 1.2720 V (XMwn) | 1.2802 V (XM2) |
-| ss | 13.48 ns | +0.043 dB | 13.48 ns | -0.065 dB | 13.48 ns | +0.050 dB | 1.2563 V (XMwn) | 1.1870 V (XMwn) | 1.2152 V (XM2) |
-| ff | 13.48 ns | -0.014 dB | 12.98 ns | +0.011 dB | 13.48 ns | -0.014 dB | 1.4310 V (XM2) | 1.3518 V (XMwn) | 1.3484 V (XM2) |
+| tt | 13.48 ns | +0.041 dB | 12.98 ns | +0.016 dB | 13.48 ns | +0.041 dB | 1.3187 V (XMwn) | 1.2709 V (XMwn) | 1.2793 V (XM2) |
+| ss | 13.98 ns | +0.062 dB | 13.48 ns | -0.059 dB | 13.98 ns | +0.067 dB | 1.2588 V (XMwn) | 1.1862 V (XMwn) | 1.2145 V (XM2) |
+| ff | 13.48 ns | -0.013 dB | 12.98 ns | +0.011 dB | 13.48 ns | -0.013 dB | 1.4554 V (XM2) | 1.3553 V (XMwn) | 1.3472 V (XM2) |
 
-Every run settles, and the final-value runs drifted by at most 0.004 dB. t_wake is 13.48 ns at ss against the design target of 14 ns and the row's 20 ns. Over the 30 mismatch samples at tt every run settles, t_wake reads 12.98 to 13.98 ns, the largest tail is 0.062 dB and the largest final-value drift 0.001 dB, and vds_peak_v reads 1.3186 to 1.3214 V. The window closes 12 ns after EN at the worst clock phase (en_rf at 6 ns and three periods), and the envelope comes within 1 dB within the following one or two carrier periods, so t_wake follows the window's length. The peak drain-source voltage at ff falls on XM2 after EN falls (50.17 ns), when the cascode gates are released while the stage still carries the carrier, and at tt and ss on the window inverter's nmos XMwn while en_win is high.
+Every run settles, and the final-value runs drifted by at most 0.004 dB. t_wake is 13.98 ns at ss against the design target of 14 ns and the row's 20 ns: with the cascode gates held near vss until en_casc, g2 and g4 rise from there rather than from about two thirds of their bias, and the wake at ss is two carrier periods longer than with the 1 um pull-down (13.48 ns). Over the 30 mismatch samples at tt every run settles, t_wake reads 12.98 to 13.98 ns, the largest tail is 0.065 dB and the largest final-value drift 0.001 dB, and vds_peak_v reads 1.3175 to 1.3194 V. The window closes 12 ns after EN at the worst clock phase (en_rf at 6 ns and three periods), and the envelope comes within 1 dB within the following one or two carrier periods, so t_wake follows the window's length. The peak drain-source voltage at ff falls on XM2 at 52.43 ns, after en_bias falls, while the cascode pull-down engages (see Bias network), and at tt and ss on the window inverter's nmos XMwn while en_win is high.
 
 The wake bench at the two crossings on the same extraction, by `python3 scripts/crossings.py --work DIR`, which also runs the sp_window deck there:
 
 | Crossing | t_wake at -20 dBm | Tail | t_wake at -5 dBm | Tail | t_wake from cold | Tail | vds_peak_v |
 |---|---|---|---|---|---|---|---|
-| ff 85 C 1.14 V | 12.980 ns | +0.007 dB | 12.980 ns | +0.001 dB | 12.980 ns | +0.007 dB | 1.2578 V (XMwn) |
-| ss -40 C 1.26 V | 13.980 ns | +0.041 dB | 13.980 ns | +0.025 dB | 13.980 ns | +0.042 dB | 1.3913 V (XMwn) |
+| ff 85 C 1.14 V | 12.980 ns | +0.007 dB | 12.980 ns | +0.001 dB | 12.980 ns | +0.008 dB | 1.2430 V (XMwn) |
+| ss -40 C 1.26 V | 13.980 ns | +0.058 dB | 14.480 ns | +0.020 dB | 13.980 ns | +0.056 dB | 1.3951 V (XMwn) |
 
 With the window open, K reads 27.3 and abs(Delta) 0.733 at ff, 85 C, 1.14 V, and 18.3 and 0.693 at ss, -40 C, 1.26 V, over 1 to 12 GHz.
 
@@ -133,30 +138,30 @@ Both orders through the wake bench, in order (en_bias first) and reordered (en_r
 | Case | Order | t_wake at -20 dBm (ns) | t_wake at -5 dBm (ns) |
 |---|---|---|---|
 | tt | en_bias first | 12.73 | 12.48 |
-| tt | en_rf first | 13.73 | 11.48 |
-| ss | en_bias first | 12.73 | 12.48 |
-| ss | en_rf first | unsettled (-0.26 dB) | 12.98 |
+| tt | en_rf first | 13.73 | 11.73 |
+| ss | en_bias first | 12.98 | 12.48 |
+| ss | en_rf first | unsettled (-0.27 dB) | 13.48 |
 | ff | en_bias first | 12.73 | 12.48 |
-| ff | en_rf first | 10.98 | 10.48 |
+| ff | en_rf first | 11.23 | 10.48 |
 | ff 85 C 1.14 V | en_bias first | 12.73 | 12.48 |
-| ff 85 C 1.14 V | en_rf first | 11.48 | 10.73 |
-| ss -40 C 1.26 V | en_bias first | 13.23 | 12.73 |
-| ss -40 C 1.26 V | en_rf first | unsettled (-0.13 dB) | 11.98 |
+| ff 85 C 1.14 V | en_rf first | 11.73 | 10.98 |
+| ss -40 C 1.26 V | en_bias first | 13.23 | 12.48 |
+| ss -40 C 1.26 V | en_rf first | unsettled (-0.13 dB) | 12.23 |
 
 On the extraction of the same sign-off run (`--netlist build/pex/uwb_driver.spice`):
 
 | Case | Order | t_wake at -20 dBm (ns) | t_wake at -5 dBm (ns) |
 |---|---|---|---|
 | tt | en_bias first | 13.48 | 12.98 |
-| tt | en_rf first | 14.73 | 12.48 |
-| ss | en_bias first | 13.48 | 13.48 |
-| ss | en_rf first | unsettled (-0.38 dB) | unsettled (-0.14 dB) |
+| tt | en_rf first | 14.98 | 12.73 |
+| ss | en_bias first | 13.98 | 13.48 |
+| ss | en_rf first | unsettled (-0.39 dB) | unsettled (-0.14 dB) |
 | ff | en_bias first | 13.48 | 12.98 |
 | ff | en_rf first | 11.98 | 11.23 |
 | ff 85 C 1.14 V | en_bias first | 12.98 | 12.98 |
-| ff 85 C 1.14 V | en_rf first | 12.48 | 11.73 |
-| ss -40 C 1.26 V | en_bias first | 13.98 | 13.98 |
-| ss -40 C 1.26 V | en_rf first | unsettled (-0.22 dB) | 13.73 |
+| ff 85 C 1.14 V | en_rf first | 12.73 | 11.98 |
+| ss -40 C 1.26 V | en_bias first | 13.98 | 14.48 |
+| ss -40 C 1.26 V | en_rf first | unsettled (-0.22 dB) | 13.98 |
 
 With the window fired from the en_rf edge, the reordered sequence drives the gates onto the unpowered copies, and they must then return through Rg1 and Rg3 once the reference is on. Rg1 and Rg3 are now small enough that they return within the row at tt, ff and the hot crossing, so on the extraction the fault fails t_wake only at ss, where the reordered runs do not settle at either level, and at -20 dBm at the cold crossing. Sign-off's faults check runs the patched copy at tt, ss and ff and sees t_wake fail, so the fault is caught, and the corners where it is not are listed as `miss:wake:reorder_not_caught`. The design was not slowed to catch it.
 
