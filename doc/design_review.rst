@@ -207,3 +207,8 @@ The findings below came from a reading of the whole driver as it landed (sizing,
      - medium
      - The stack is sized at ss: 14 um each.
      - Row idd_casc_held of the supply bench.
+   * - V8
+     - The wake holds for enables driven through 100 ohm; kit sg13g2_buf_1 cells on the pins fail 20 ns at ss.
+     - medium
+     - The port table, wake notes and README state it.
+     - The wake bench's 100 ohm sources.

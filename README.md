@@ -6,7 +6,7 @@ The driver has a current-reuse first stage, an LC interstage and a cascoded clas
 
 The whole driver `uwb_driver` is sized by `bucsize` (see the sizing notes), laid out by the same generator and judged on its sp, supply, settle and wake rows after extraction. Every bench feeds vdd through a bond wire of 1 nH and 0.1 ohm, which the driver meets with a damped decoupling across vdd and an isolated feed of its first-stage load. Its main stage is also kept as a cell of its own, `pa_stage`: M3 switching with M4 stacked as its cascode, the gate bypass Cg4 and bias resistor Rg4 of M4, the shunt Lp and Cp and the series Ls and Cs of the class-E load. The kit ships no inductor model, so the spirals are simulated with the project's own pi model in `models/spiral.spice`.
 
-The enable sequencer that drives en_bias, en_casc, en_rf and the wake window en_win sits outside the block. During the window, a low-impedance copy of the bias reference settles the gates of M1 and M3, so that the driver wakes within the 20 ns row. It is kept in `controller/` as RTL (`enable_seq.v`, tested in Icarus) and as an XSPICE model (`enable_seq.cir`), which the wake bench simulates with the driver; both are held to the same vectors (see the wake notes).
+The enable sequencer that drives en_bias, en_casc, en_rf and the wake window en_win sits outside the block. During the window, low-impedance copies of the bias reference, one for each gate, settle the gates of M1 and M3, so that the driver wakes within the 20 ns row when the enables are driven through 100 ohm or less (see the wake notes). It is kept in `controller/` as RTL (`enable_seq.v`, tested in Icarus) and as an XSPICE model (`enable_seq.cir`), which the wake bench simulates with the driver; both are held to the same vectors (see the wake notes).
 
 ## Commands
 

@@ -6,10 +6,10 @@
 |---|---|---|
 | rf_in | input | RF input, 50 ohm, DC-blocked by C1 |
 | rf_out | output | RF output into 50 ohm, DC-blocked by Cs |
-| en_bias | input | high turns on the bias switch above Rb1 and the divider |
-| en_casc | input | high releases the cascode gates of M2 and M4 |
-| en_rf | input | high joins the main reference to Rg1 and Rg3 and cuts the keep-alive off them |
-| en_win | input | the wake window, high drives g1 and g3 each from its own copy of the reference |
+| en_bias | input | high turns on the bias switch above Rb1 and the divider; driven through 100 ohm or less, as in the wake bench |
+| en_casc | input | high releases the cascode gates of M2 and M4; driven through 100 ohm or less, as in the wake bench |
+| en_rf | input | high joins the main reference to Rg1 and Rg3 and cuts the keep-alive off them; driven through 100 ohm or less, as in the wake bench |
+| en_win | input | the wake window, high drives g1 and g3 each from its own copy of the reference; driven through 100 ohm or less, as in the wake bench |
 | vdd | supply | 1.2 V nominal |
 | vss | ground | substrate and ground |
 

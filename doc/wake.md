@@ -77,7 +77,7 @@ The sequencer exists in two descriptions:
 
 Both are held to the vectors of `tests/cases/enable_sequence.csv` by `tests/test_controller.py`. A row of the file is one clock period: rst_n and en are applied 20 ps after the rising edge that opens the row, and the expected en_bias, en_casc, en_rf and en_win are read 100 ps before the next rising edge. The 68 rows cover a reset, a full enable with the window opening and running out, a hold, a full disable, en pulses of one and two periods, en falling before en_rf and rising again while the outputs unwind, en falling while the window is open, a reset while the window is open, a second enable after a disable, en low for one period with every output high, and a one-period reset with every output high. A test also derives en_win from en_rf over every row, so that the vectors cannot drift from the window rule, and holds the window periods of the sizing target, the RTL's WINDOW, the chain of the XSPICE model and the vectors to the same length. Both readers fail on a garbled row (a wrong column count or a value other than 0 or 1), a missing or wrong header, a missing or empty file and an over-long line, and name the line.
 
-In the XSPICE model the inputs switch at 0.6 V above vss (adc_bridge), the flip-flops have 20 ps from clock or reset to output, and a dac_bridge gives 50 ps edges. Each output is the bridge's 0 to 1 V level multiplied by v(vdd, vss), so the outputs follow the supply pin through a ramp from 0 V. The wake bench feeds the driver's enable pins from the model through 100 ohm each, the on-resistance of a CMOS output stage, because an ideal source on the enable gates stalls the time step at the clock edges.
+In the XSPICE model the inputs switch at 0.6 V above vss (adc_bridge), the flip-flops have 20 ps from clock or reset to output, and a dac_bridge gives 50 ps edges. Each output is the bridge's 0 to 1 V level multiplied by v(vdd, vss), so the outputs follow the supply pin through a ramp from 0 V. The wake bench feeds the driver's enable pins from the model through 100 ohm each, the on-resistance of a CMOS output stage, because an ideal source on the enable gates stalls the time step at the clock edges. The wake figures hold for this drive. en_win carries the gates of the window switches, so a weaker driver opens the window late and lengthens the wake; with a kit sg13g2_buf_1 on each enable pin the wake at ss with 0 dBm at rf_in fails the 20 ns row.
 
 ## Wake bench
 
