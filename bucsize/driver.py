@@ -217,7 +217,8 @@ def held_pulldown(held, corner_name, rd1, rd2):
     if parallel >= rd2:
         raise classe.TargetError(f"bias.casc_held {held:g} V is held by the divider alone")
     device = gate_for(1 / (1 / parallel - 1 / rd2), corner_name, held, stack=2, kinds="n")
-    device["held"] = vsw * (1 / (1 / device["resistance"] + 1 / rd2)) / (rd1 + 1 / (1 / device["resistance"] + 1 / rd2))
+    shunt = 1 / (1 / device["resistance"] + 1 / rd2)
+    device["held"] = vsw * shunt / (rd1 + shunt)
     return device
 
 
@@ -351,7 +352,7 @@ class Driver:
                   f"{node.time_constant * 1e9:6.3f} ns" for node in self.nodes]
         window = self.window
         if window is not None:
-            lines.append(f"window: {window.periods} periods of {window.clock * 1e9:g} ns, a copy a gate of {window.current * 1e3:.2f} mA "
+            lines.append(f"window: {window.periods} periods of {window.clock * 1e9:g} ns, a copy for each gate of {window.current * 1e3:.2f} mA "
                          f"with {window.source_resistance:.1f} ohm at ss, time constant "
                          + ", ".join(f"{gate.name} {window.time_constant(gate) * 1e9:.3f} ns" for gate in window.gates))
         return "\n".join(lines) + "\n"

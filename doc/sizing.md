@@ -121,7 +121,7 @@ bias nodes at ss (gate resistor and feed, capacitance on the gate, time constant
   g2   3.833 kohm   0.891 pF   3.415 ns
   g3   1.200 kohm   2.655 pF   3.185 ns
   g4   3.833 kohm   0.430 pF   1.648 ns
-window: 3 periods of 2 ns, a copy a gate of 1.17 mA with 94.9 ohm at ss, time constant g1 1.414 ns, g3 0.884 ns
+window: 3 periods of 2 ns, a copy for each gate of 1.17 mA with 94.9 ohm at ss, time constant g1 1.414 ns, g3 0.884 ns
 ```
 
 ## Results
